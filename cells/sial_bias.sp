@@ -1,0 +1,142 @@
+.subckt sial_bias vdd vss en en_b vbn vbp vcg ref ready
+
+* CURRENT REFERENCE
+* The current is Vgs(xma1)/R(xr1): the weak-inversion Vgs of xma1 falls with temperature and
+* with fast devices about as fast as rhigh does, so the current holds within about 10 %.
+xma1 rdrive rp vss vss sg13_lv_nmos w=6u l=2u         ; low density, Vgs tempco tracks rhigh
+xmb1 pgate rdrive rfollow vss sg13_lv_nmos w=10u l=1u  ; follower, wide for low Vgs headroom
+xmb1sw rfollow en rp vss sg13_lv_nmos w=2u l=0.13u     ; cuts the follower leakage in power-down
+xr1 rp rn vss rhigh w=0.5u l=54u                      ; 1.25 uA at tt
+xfoot rn en vss vss sg13_lv_nmos w=4u l=0.13u         ; foot switch, drop below 1 mV
+xpm1 pgate pgate vdd vdd sg13_lv_pmos w=2u l=1u       ; mirror cell, small gate for a fast loop
+xpm2 rdrive pgate vdd vdd sg13_lv_pmos w=2u l=1u      ; mirror cell
+
+* START-UP
+* alive rises once the mirror conducts; until then kick is high and the follower xinj lifts
+* rdrive to about vdd - Vth. The weak pull-down has no latch around it, so a loop that falls
+* back to zero current is always restarted.
+xalive alive pgate vdd vdd sg13_lv_pmos w=1u l=1u      ; half cell, 0.6 uA
+xdead1 alive en dead1 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down, about 80 nA
+xdead2 dead1 en dead2 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
+xdead3 dead2 en dead3 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
+xdead4 dead3 en dead4 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
+xdead5 dead4 en dead5 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
+xdead6 dead5 en vss vss sg13_lv_nmos w=0.15u l=50u    ; weak pull-down
+xkickn kick alive vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
+xkickp kick alive vdd vdd sg13_lv_pmos w=1u l=0.13u    ; minimum
+xinjsw kick_src en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; open in power-down
+xinj kick_src kick rdrive vss sg13_lv_nmos w=0.5u l=0.5u ; follower kick, tens of uA
+
+* ZERO-TC VOLTAGE LOOP
+* Same topology as the reference, but xmaz runs near its zero temperature coefficient, so
+* Vgs(xmaz) sets ref (tap on the resistor) and the vcg level shift (ratio of rhigh).
+xmaz zdrive zp vss vss sg13_lv_nmos w=0.5u l=3.5u      ; near zero tempco at 1 uA, small gate for loop stability
+xmbz zgate zdrive zfollow vss sg13_lv_nmos w=20u l=1u  ; follower, its gate slows zdrive for phase margin
+xmbzsw zfollow en zp vss sg13_lv_nmos w=2u l=0.13u     ; cuts the follower leakage in power-down
+xrz1 zp ref vss rhigh w=0.5u l=52u                     ; tap ratio sets ref
+xrz2 ref vss vss rhigh w=0.5u l=78u                    ; tap ratio sets ref
+xpz1 zgate zgate vdd vdd sg13_lv_pmos w=10u l=1u       ; wide for headroom at 1.08 V
+xpz2 zdrive zgate vdd vdd sg13_lv_pmos w=10u l=1u      ; copy into xmaz
+xzkick zdrive pgate vdd vdd sg13_lv_pmos w=0.15u l=2u  ; permanent trickle, about 5 % of the loop current
+
+* CASCODE GATE
+* vdd - shift = I(xcsink) * R(xrb), a fixed ratio of Vgs(xmaz). xm2r is M2 itself at a fifth
+* of its current: its lower density leaves Vsg 80 mV below M2, which xrb absorbs, and its
+* steeper temperature slope offsets the rise of the loop current in the fast hot corner.
+xrb vdd shift vss rhigh w=0.5u l=98u                  ; 0.33 V drop, shift sits 0.25 V below vdd
+xm2r vcg vcg shift vdd sg13_lv_pmos w=4u l=0.5u       ; M2 replica at 1 uA
+xcsink vcg zp vss vss sg13_lv_nmos w=0.5u l=3.5u      ; copy of xmaz
+
+* BIAS LINES
+xnfeed vbn pgate vdd vdd sg13_lv_pmos w=1.9u l=1u     ; mirror cell trimmed for the higher Vds
+xnd1 vbn vbn ndiode1 vss sg13_lv_nmos w=5u l=2u       ; four units in series at 1.25 uA
+xnd2 ndiode1 vbn ndiode2 vss sg13_lv_nmos w=5u l=2u   ; unit
+xnd3 ndiode2 vbn ndiode3 vss sg13_lv_nmos w=5u l=2u   ; unit
+xnd4 ndiode3 vbn vss vss sg13_lv_nmos w=5u l=2u       ; unit
+xpf1 vbp vbn pfeed1 vss sg13_lv_nmos w=4.85u l=2u    ; unit trimmed for the higher Vds
+xpf2 pfeed1 vbn pfeed2 vss sg13_lv_nmos w=4.85u l=2u ; unit trimmed for the higher Vds
+xpf3 pfeed2 vbn pfeed3 vss sg13_lv_nmos w=4.85u l=2u ; unit trimmed for the higher Vds
+xpf4 pfeed3 vbn vss vss sg13_lv_nmos w=4.85u l=2u    ; unit trimmed for the higher Vds
+xpd1 pdiode1 vbp vdd vdd sg13_lv_pmos w=10u l=2u      ; four units in series at 1.25 uA
+xpd2 pdiode2 vbp pdiode1 vdd sg13_lv_pmos w=10u l=2u  ; unit
+xpd3 pdiode3 vbp pdiode2 vdd sg13_lv_pmos w=10u l=2u  ; unit
+xpd4 vbp vbp pdiode3 vdd sg13_lv_pmos w=10u l=2u      ; unit
+
+* PRECHARGE
+* vbp and vbn get about 20 uA, vcg 10 uA, each into a switched copy of its own diode, so the
+* line lands near its final level (vbn 30 % high in current) instead of overshooting. The
+* switches open when ready rises.
+xnpre vbn npre_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=16   ; 16 mirror cells, 20 uA
+xnpresw npre_gate precharge_b pgate vdd sg13_lv_pmos w=1u l=0.13u ; gate switch, no kickback into pgate
+xnpreoff npre_gate precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks xnpre off
+xnboost nboost vbn vss vss sg13_lv_nmos w=15u l=2u ng=3      ; 3 units, vbn lands 30 % high for a fast ready
+xnboostsw vbn precharge nboost vss sg13_lv_nmos w=2u l=0.13u ; switch
+xcfeed cfeed pgate vdd vdd sg13_lv_pmos w=2u l=1u            ; mirror cell
+xcfeedsw pcdiode precharge_b cfeed vdd sg13_lv_pmos w=1u l=0.13u ; switch
+xcdiode pcdiode pcdiode vss vss sg13_lv_nmos w=2u l=1u       ; sink cell
+xpcoff pcdiode en_b vss vss sg13_lv_nmos w=0.5u l=0.13u      ; power-down
+xppre pboost_snk pcdiode vss vss sg13_lv_nmos w=32u l=1u ng=16 ; 16 sink cells, 20 uA
+xppresw vbp precharge pboost_snk vss sg13_lv_nmos w=2u l=0.13u ; switch
+xpboost pboost vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4      ; 4 units
+xpboostsw vbp precharge_b pboost vdd sg13_lv_pmos w=2u l=0.13u ; switch
+xzpre zpre pgate vdd vdd sg13_lv_pmos w=2u l=1u             ; mirror cell, starts the zero-TC loop
+xzpresw zdrive precharge_b zpre vdd sg13_lv_pmos w=1u l=0.13u ; switch
+xcpre cboost_snk pcdiode vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 8 sink cells, 10 uA
+xcpresw vcg precharge cboost_snk vss sg13_lv_nmos w=1u l=0.13u ; switch
+xrbboost vdd shiftboost vss rhigh w=0.5u l=9.8u           ; xrb / 10
+xm2boost cboost cboost shiftboost vdd sg13_lv_pmos w=40u l=0.5u ng=10 ; 10 replicas at 10 uA
+xcboostsw vcg precharge cboost vss sg13_lv_nmos w=1u l=0.13u ; switch, takes the boost gate off vcg too
+xcboostoff cboost precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks the boost off
+
+* READY DETECT
+* Eight units in series carry 0.625 uA when vbn has settled; the reference branch carries
+* 90 % of that, so sense falls once the replica sink reaches 90 %.
+xrep1 sense vbn rep1 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep2 rep1 vbn rep2 vss sg13_lv_nmos w=5u l=2u         ; unit
+xrep3 rep2 vbn rep3 vss sg13_lv_nmos w=5u l=2u         ; unit
+xrep4 rep3 vbn rep4 vss sg13_lv_nmos w=5u l=2u         ; unit
+xrep5 rep4 vbn rep5 vss sg13_lv_nmos w=5u l=2u         ; unit
+xrep6 rep5 vbn rep6 vss sg13_lv_nmos w=5u l=2u         ; unit
+xrep7 rep6 vbn rep7 vss sg13_lv_nmos w=5u l=2u         ; unit
+xrep8 rep7 vbn vss vss sg13_lv_nmos w=5u l=2u          ; unit
+xsref1 sref pgate vdd vdd sg13_lv_pmos w=1.8u l=1u     ; 0.9 of a mirror cell
+xsref2 sense pgate sref vdd sg13_lv_pmos w=1.8u l=1u  ; in series, halves it
+xsenseup sense alive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds sense high until the reference runs
+xi1n settled sense vss vss sg13_lv_nmos w=0.3u l=0.5u  ; long, slow input edge
+xi1p settled sense vdd vdd sg13_lv_pmos w=0.6u l=0.5u  ; long, slow input edge
+xi2n waiting settled vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xi2p waiting settled vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum
+xnor1 ready waiting vss vss sg13_lv_nmos w=0.5u l=0.13u   ; ready also waits for alive
+xnor2 ready kick vss vss sg13_lv_nmos w=0.5u l=0.13u      ; minimum
+xnor3 nor waiting vdd vdd sg13_lv_pmos w=1u l=0.13u       ; minimum
+xnor4 ready kick nor vdd sg13_lv_pmos w=1u l=0.13u        ; minimum
+
+* PRECHARGE CONTROL
+* Gated with en so that every precharge switch is open in power-down.
+xnand1 precharge_b waiting nand vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xnand2 nand en vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum
+xnand3 precharge_b waiting vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; minimum
+xnand4 precharge_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; minimum
+xi4n precharge precharge_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
+xi4p precharge precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u    ; minimum
+
+* POWER-DOWN
+xoff1 pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; minimum, static pull
+xoff2 rdrive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
+xoff3 rp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
+xoff4 alive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
+xoff5 zgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; minimum, static pull
+xoff6 zdrive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
+xoff7 zp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
+xoff8 vcg en vdd vdd sg13_lv_pmos w=1u l=0.13u      ; pulls the line fast on disable
+xoff9 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u      ; pulls the line fast on disable
+xoff10 vbn en_b vss vss sg13_lv_nmos w=1u l=0.13u     ; pulls the line fast on disable
+
+* WIRE LOAD
+xcw1 vbn vss cparasitic c=20f
+xcw2 vbp vss cparasitic c=20f
+xcw3 vcg vss cparasitic c=20f
+xcw4 ref vss cparasitic c=20f
+xcw5 ready vss cparasitic c=20f
+
+.ends sial_bias

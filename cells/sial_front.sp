@@ -1,0 +1,16 @@
+.subckt sial_front vdd vss inp inn outp outn pd trim4 trim3 trim2 trim1 trim0
+
+xctrl vdd vss pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_ctrl
+
+xbias vdd vss en en_b vbn vbp vcg ref ready sial_bias
+
+xaux vdd vss inp inn ref vbp gp gn en en_b sial_aux
+
+xcore vdd vss inp inn gp gn sp sn vbn vbp vcg en en_b clamp clamp_b sial_core
+
+xmirror vdd vss inp inn sp sn outp outn en en_b sial_mirror
+
+xdac vdd vss vbp inp inn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_dac
+
+.ends sial_front

@@ -1,0 +1,254 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan.
+They worked cases by hand and with a half-circuit pole model, and reported faults with a failing case. The plan
+was then changed, and no limit of the specification was eased. The tables below keep each finding, its fix and
+the bench that now covers it. Where that bench is still to come, the row says so.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a source-follower level shifter, the shunt loop's dominant pole sits on the drain of M1 with only
+       parasitic capacitance. The loop crosses at tens of MHz while the 10 pF photodiode puts a pole near 3 MHz in
+       its path, so the closed loop has right-half-plane poles near 10 MHz. The AC magnitude still looks clean.
+     - serious
+     - Folded PMOS common-gate level shifter (M2). The fold node X is low impedance, and the dominant pole moves
+       to sp, which carries the M3/M4/M5 gates (about 4 pF a side). No compensation capacitor. Loops are judged
+       by margin and step, never by a magnitude plot alone.
+     - loops bench (Tian injection at gp/gn and at sp/sn), func bench with 10 ns edges, every corner
+   * - 2
+     - A constant-gm reference scales every current by 1/(mu R^2): 0.42 of nominal at slow_cold, so M3 cuts
+       off at full-scale light, and 2.9 at fast_hot, where the sinks and IB1 leave saturation.
+     - serious
+     - Vgs/R reference with an rhigh resistor, whose current stays within about 0.85 to 1.25 of nominal.
+     - startup bench prints the reference resistor voltage at every corner; func at every corner
+   * - 3
+     - pd falls at slow_cold with 10 uA of light. The inputs are released while the bias is still starting, so
+       the light charges the photodiode by 0.7 V or more and settling takes 2.4 to 6.6 us.
+     - serious
+     - inp and inn stay clamped to vss and to each other until sial_bias raises ready; sial_ctrl releases the
+       clamps on (not pd) and ready; the reference start is kicked.
+     - wake bench with 10 uA of light at every corner, printing the peak of abs(v(inp) - v(inn)), v(vbn) and
+       the ready time beside wake_us
+   * - 4
+     - 30 mismatch samples at tt with 70 um2 NMOS and 40 um2 PMOS units give a CMRR sigma near 0.46 %, so the
+       worst of 30 sits near 39 dB.
+     - serious
+     - Size for 0.2 % per device: about 125 um2 per PMOS unit and 100 um2 per NMOS unit at Vov 0.4 V.
+     - cmrr bench over 30 samples at tt
+   * - 5
+     - M3 carries only A'/(1 + A') of the signal and its copies drain at 0.6 V against its 0.25 V, so the gain
+       is 0.973, below function_typical.
+     - serious
+     - The shunt loop integrates through 100 kHz, so the error falls to about 1/(2 A'^2); the copies' size
+       carries the channel-length correction found at tt.
+     - func at tt, which also prints the M3, M4 and M5 drain voltages
+   * - 6
+     - A single-input Zin reads about (Zdm + Zcm)/2. With a CMFB that holds gp and gn together the aux CM gain is
+       below 1, Zcm is near 46 ohm and the reading near 24 ohm at slow_cold.
+     - minor, serious once the shunt gain moves
+     - The aux amplifier keeps a CM gain through its ref input, and Zcm is budgeted beside Zdm (see 12).
+     - zin bench, printing each input alone, every corner
+   * - 7
+     - At the sf crossing and 1.08 V the aux PMOS inputs need abs(Vgs) of Vgs1 + 0.1 V while the tail needs
+       0.15 V; the window is 37 mV and empty for Vgs1 above 0.39 V.
+     - minor
+     - Vgs1 at most 0.35 V at tt; the aux input headroom is printed at every corner.
+     - the crossing runs outside CI, planned with the corner work (not run yet)
+   * - 8
+     - A mismatch sample that lands in the reference's zero-current state shows both outputs near 0, keeps code
+       0 and passes the offset row. Two ngspice runs for the two measurements may also draw different mismatch.
+     - minor, can hide a serious one
+     - Both measurements in one ngspice session with alterparam and reset; the bench prints the reference
+       current and v(inp), and the trim procedure refuses a supply current far from nominal, so the bench exits
+       non-zero on a dead bias.
+     - trim bench over 30 samples; trim procedure tests; a planted fault without the start-up branch is still
+       to come (listed in signoff/pending)
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With an aux DM gain near 10 the outer loop crosses near 20 MHz, above the amplifier's own pole at 15 MHz,
+       and keeps 28 degrees (20 degrees at slow_cold, where a gain of gm times rhigh grows). Every pole was still
+       in the left half plane.
+     - serious
+     - Aux DM gain of 3.5 to 4 set by a ratio of like devices, GBW of at least 80 MHz.
+     - loops bench at every corner (stability_aux, stability_shunt)
+   * - 10
+     - At slow_cold the 3.5 to 8 pF of sink gates on vbn charge from a 2 uA diode in 1 to 2 us. A ready taken
+       from the reference core opens the clamps while the sinks are off; waiting for vbn gives 1.5 to 2.8 us.
+     - serious
+     - vbn, vbp and vcg are precharged with tens of uA until a replica sink on vbn reaches 90 % of its current,
+       and ready comes from that replica.
+     - wake bench at every corner, printing v(vbn), the ready time and the peak of abs(v(inp) - v(inn))
+   * - 11
+     - NMOS mirror units of 170 um2 at Vov 0.3 V put a 3.9 MHz pole in half of each output path, and the
+       schematic bandwidth falls to about 3.45 MHz.
+     - minor
+     - 100 um2 units at Vov 0.4 V, with M5's headroom checked at 1.08 V.
+     - gain bench at every corner on the schematic; the extracted bandwidth comes with the layout
+   * - 12
+     - A resistive CMFB that drives the whole composite-cascode load makes it a diode for common mode, so the aux
+       CM gain is at most about 1.5.
+     - minor
+     - Split load, with the CMFB driving about a fifth of the load current, for a CM gain of at least 2.
+     - zin bench, each input alone, every corner
+   * - 13
+     - IB1 sized for low noise needs Vov near 0.3 V in its 0.3 V of headroom, and at 1.25 of nominal current it
+       enters triode at fast_hot.
+     - minor
+     - IB1 at Vov 0.2 V; the noise total stays under the stretch row.
+     - noise bench; the operating-point print of IB1 against its Vdsat comes with the corner work
+
+Second review
+-------------
+
+Three more cases were found later by reading the plan and the specification. Nothing was simulated for them
+before they were filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The AC benches carried no DC photocurrent. With 10 uA into inp, that side's M3 falls from 17 to 7 uA, the
+       shunt-loop gain drops to 0.64 and Zin rises to about 31 ohm. The two loops then cross at 3.5 and 6.1 MHz,
+       which costs CMRR even with perfect matching.
+     - serious
+     - zin, gain and cmrr each run dark and with 10 uA of DC photocurrent, and every case is judged.
+     - zin, gain and cmrr benches (each prints both cases under the row's figure)
+   * - 15
+     - ss transistors with bcs resistors and ff transistors with wcs resistors move a Vgs/R reference to about
+       1.45 and 0.7 of nominal, which both sign-off corners hide.
+     - serious
+     - Run the crossings ss/bcs and ff/wcs at both temperatures and ff at 85 C and 1.08 V, and redo the M3,
+       headroom and wake-up budgets over that range.
+     - crossing runs outside CI, planned with the corner work (listed in signoff/pending)
+   * - 16
+     - The DAC step follows the die's bias. A die at 1.2 of nominal bias has a 60 nA step, and a +500 nA offset
+       trimmed with a fixed 50 nA step leaves -100 nA.
+     - serious
+     - The trim procedure scales the step by the die's supply current against nominal.
+     - trim procedure tests (the 1.2 times case); trim samples at ff/bcs and ss/wcs are listed in
+       signoff/pending
+
+First transistor cut
+--------------------
+
+Building the blocks on transistors showed where the plan did not hold, and the changed plan went to one more
+fresh reviewer, who simulated the whole macro at the CI corners and at the sf and ff/wcs crossings with 10 uA of
+light. Their findings (19 to 23) and the builders' own (17, 18, 24 to 27) are below. Figures come from
+``signoff run signoff/sial_front.toml`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The aux load as planned cannot give both gains. Each input shares the tail with two others, so a diode
+       load caps the CM gain near A_dm/3 (about 1.25), and a current-source load makes the DM gain gm times R.
+     - serious
+     - The fixed part of each load is a sink plus a diode whose source is shared with the other side's diode,
+       so it loads gp and gn only differentially. DM gain is a current ratio (3.69 at tt), CM gain comes from
+       the CMFB part (3.25 at tt). Its linear DM range is about +-5 mV.
+     - zin and loops benches at every corner
+   * - 18
+     - In this kit M1 at 15 uA in weak inversion has Vgs1 near 0.26 V, so gp and gn sit at 0.51 V at tt (0.42
+       to 0.60 V over corners), not at the planned 0.55 to 0.6 V.
+     - minor
+     - The aux output level was set to match; the input nodes sit within 18 mV of ref at every corner.
+     - func and zin benches at every corner
+   * - 19
+     - fast_hot with 10 uA of DC photocurrent: on the side where M3 falls to about 10 uA, M2 leaves saturation
+       (0.12 V against 0.19 V), the shunt loop's gain collapses, and Zin at inp is 28.6 ohm (27.7 ohm at the sf
+       crossing, 85 C). The gap between X and sp does not scale with the supply, and the plan only checked
+       slow_cold at 1.08 V.
+     - serious
+     - Open. A first attempt moves X 40 mV closer to vdd through the vcg shift. The lasting fix lets X follow sp
+       (vcg from a replica of M3 at its least current) or narrows M3's current swing.
+     - zin bench with 10 uA at every corner (listed in signoff/pending)
+   * - 20
+     - CMRR with 10 uA of DC photocurrent and no mismatch is 36.8 dB at tt (36.3 dB at fast_hot, 30.2 dB at
+       the sf crossing), 96 dB dark. The two sides' M3 gm differ by 1.8 times, so their shunt loops miss
+       different fractions of a common-mode current at 100 kHz. The matching budget leaves this out.
+     - serious
+     - Open. Candidates: a higher shunt-loop unity-gain frequency (less M3 to M5 gate area, rechecking both
+       margins) or a smaller relative swing of M3's current.
+     - cmrr bench, dark and lit, 30 samples (listed in signoff/pending)
+   * - 21
+     - ff transistors with wcs passives at 85 C and 1.08 V put the bias at 0.47 of tt. Dark Zin is 38 ohm, and
+       with 10 uA M3p cuts off and Zin is above 1 kohm. ss with bcs gives 1.69 of tt. This confirms case 15.
+     - serious
+     - Open. A reference whose off-diagonal corners keep M3 at 14 uA or more (for example a Vgs plus PTAT mix
+       against rhigh), kept as a crossing row.
+     - crossing runs, planned with the corner work (listed in signoff/pending)
+   * - 22
+     - A 10 uA step with 10 ns edges overshoots 6.7 / 11.5 % at tt and 11.5 / 17.6 % at slow_cold, because sp
+       slews on its 5.2 uA sink. A raw peak-to-peak gain would read 1.18 at tt.
+     - minor
+     - func.gain is taken from the settled plateaus and the overshoot is printed beside it. A faster sp
+       pull-down is left for the corner work.
+     - func bench at every corner (overshoot_pct)
+   * - 23
+     - fast_hot wake-up with 10 uA of light stopped with 'timestep too small' at node en in three of five step
+       settings tried by the reviewer.
+     - minor
+     - The CI wake bench ran at every corner with its own step settings. The stiff node is still to be found.
+     - wake bench at every corner
+   * - 24
+     - A plain ``.op`` of the whole macro lands in wrong states: the ready detector half switched with the
+       precharge on, or the reference dead with its kick asserted. AC benches built on such a point read 293 ohm
+       of input impedance.
+     - serious
+     - Every AC bench and the trim bench take their operating point from a transient power-up (ngspice optran)
+       in a fresh circuit for each case. Making the enabled DC point unique in sial_bias is in hand.
+     - zin, gain, cmrr, loops, noise, psrr and trim benches
+   * - 25
+     - slow_cold, 10 us supply ramp: ready rises for about 2 us while vdd is 0.62 to 0.82 V and vbn is still
+       0.04 V, so the clamps open on a dead bias, and the startup bench stops with 'timestep too small'.
+     - serious
+     - In hand in sial_bias (ready held low until the replica conducts).
+     - startup bench at every corner
+   * - 26
+     - The raw output offset over 30 samples at tt spans -825 to +872 nA, wider than the +-775 nA trim range,
+       so one sample keeps 77 nA after trim against the 60 nA row.
+     - serious
+     - Open. Larger input sinks and IB1 units (the main contributors), kept inside their headroom.
+     - trim bench over 30 samples (listed in signoff/pending)
+   * - 27
+     - The supply current is 168 uA at tt, against the plan's 160 uA, because the aux bias unit and the sp sink
+       pairs were added.
+     - minor
+     - None needed: 202 uW against the 300 uW row.
+     - wake bench (power_uw)

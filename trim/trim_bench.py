@@ -1,0 +1,124 @@
+"""Trim bench: one ngspice session measures the offset at code 0, picks the code, and measures it again."""
+
+import ctypes
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sial_trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "trim.sp"
+MARK = "trimbench"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I)
+
+# a second op in one circuit can land in a dead state, so every operating point comes from powering up
+POWER_UP = "optran 1 0 0 10n 8u 4u"
+
+
+class Session:
+    """libngspice in this process, so that alterparam and reset keep the mismatch sample."""
+
+    def __init__(self, log_path):
+        self.lines = []
+        self.log = open(log_path, "w")
+        self.lib = ctypes.CDLL("libngspice.so")
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        text_callback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        exit_callback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        self._keep = [text_callback(self._printed), text_callback(lambda *_: 0), exit_callback(self._exited)]
+        self.lib.ngSpice_Init(*self._keep, None, None, None, None)
+        self.exited = False
+
+    def _printed(self, text, _identity, _user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _exited(self, status, *_):
+        self.exited = True
+        return 0
+
+    def run(self, command):
+        start = len(self.lines)
+        self.lib.ngSpice_Command(command.encode())
+        self.log.flush()
+        said = self.lines[start:]
+        bad = [line for line in said if ERRORS.search(line.split(" ", 1)[-1])]
+        if bad or self.exited:
+            raise RuntimeError(f"ngspice failed on '{command}': {(bad or ['it exited'])[0]}")
+        return said
+
+    def value(self, expression):
+        self.run(f"let {MARK} = {expression}")
+        said = self.run(f"echo {MARK} $&{MARK}")
+        for line in said:
+            words = line.split()
+            if len(words) == 3 and words[1] == MARK:
+                return float(words[2])
+        raise RuntimeError(f"ngspice gave no value for {expression}")
+
+
+def measure(session):
+    session.run(POWER_UP)
+    session.run("op")
+    session.run("let offset_value = (i(vlp) - i(vln)) * 1e9")
+    session.run("let supply_value = -i(vsup) * 1e6")
+    session.run("let across_value = abs(v(xdut.xbias.rp) - v(xdut.xbias.rn))")
+    return {
+        "offset_na": session.value("offset_value"),
+        "supply_ua": session.value("supply_value"),
+        "across_v": session.value("across_value"),
+        "reference_ohm": session.value("v(sheet) * v(squares)"),
+        "vinp_v": session.value("v(inp)"),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / "trim_run.sp"
+    body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
+    deck.write_text("* trim run\n"
+                    f".include {os.environ['SIGNOFF_HEADER']}\n"
+                    f".include {os.environ['SIGNOFF_NETLIST']}\n" + body)
+
+    session = Session(folder / "ngspice.log")
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    for line in init.read_text().splitlines():
+        if line.strip() and not line.startswith("*"):
+            session.run(line.strip())
+    session.run(f"source {deck}")
+
+    # CODE 0
+    before = measure(session)
+    reference_ua = before["across_v"] / before["reference_ohm"] * 1e6
+    print(f"offset_raw_na = {before['offset_na']:.3f}")
+    print(f"supply_ua = {before['supply_ua']:.3f}")
+    print(f"reference_ua = {reference_ua:.4f}")
+    print(f"vinp_v = {before['vinp_v']:.4f}")
+    try:
+        choice = sial_trim.pick_code(before["offset_na"], before["supply_ua"])
+    except sial_trim.MeasurementError as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        return 1
+    if choice.clipped:
+        print(f"trim bench: wanted code {choice.wanted:.2f}, clipped to {choice.code}", file=sys.stderr)
+
+    # PICKED CODE, SAME SAMPLE
+    for name, bit in zip(("b4", "b3", "b2", "b1", "b0"), sial_trim.code_bits(choice.code)):
+        session.run(f"alterparam {name}={bit}")
+    session.run("reset")
+    after = measure(session)
+    print(f"code = {choice.code}")
+    print(f"predicted_na = {choice.predicted_na:.3f}")
+    print(f"offset_trimmed_na = {after['offset_na']:.3f}")
+    print(f"offset_na = {abs(after['offset_na']):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
