@@ -18,7 +18,8 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 
 .control
 set num_threads=1
-save v(inp) v(inn) i(vlp) i(vln) i(vsup)
+save v(inp) v(inn) v(outp) v(outn) v(vdd) v(xdut.sp) v(xdut.sn) v(xdut.xcore.xp) v(xdut.xcore.xn)
++ v(xdut.xmirror.dp) v(xdut.xmirror.dn) i(vlp) i(vln) i(vsup)
 tran 5n 35u 0 20n
 
 let iout = i(vlp) - i(vln)
@@ -39,9 +40,15 @@ echo "gain = $&gain_value"
 echo "overshoot_pct = $&overshoot_value"
 echo "dark_offset_na = $&dark_na"
 
-* OPERATING POINT, LIT AND DARK
+* OPERATING POINT, LIT AND DARK: M3 DRAINS ON THE INPUTS, M4 ON THE OPPOSITE OUTPUT, M5 ON THE MIRROR DIODE
 meas tran vinp_lit avg v(inp) from=28.5u to=30u
 meas tran vinp_dark avg v(inp) from=33.5u to=35u
+meas tran vd_m5p avg v(xdut.xmirror.dp) from=33.5u to=35u
+meas tran vd_m4p avg v(outn) from=33.5u to=35u
+let ib1_headroom = v(vdd) - v(xdut.xcore.xp)
+let m2_headroom = v(xdut.xcore.xp) - v(xdut.sp)
+meas tran ib1_vsd_v avg ib1_headroom from=33.5u to=35u
+meas tran m2_vsd_lit_v avg m2_headroom from=28.5u to=30u
 meas tran idd avg i(vsup) from=33.5u to=35u
 let idd_ua = -idd * 1e6
 echo "supply_ua = $&idd_ua"

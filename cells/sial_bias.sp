@@ -12,20 +12,18 @@ xpm1 pgate pgate vdd vdd sg13_lv_pmos w=2u l=1u       ; mirror cell, small gate 
 xpm2 rdrive pgate vdd vdd sg13_lv_pmos w=2u l=1u      ; mirror cell
 
 * START-UP
-* alive rises once the mirror conducts; until then kick is high and the follower xinj lifts
-* rdrive to about vdd - Vth. The weak pull-down has no latch around it, so a loop that falls
-* back to zero current is always restarted.
-xalive alive pgate vdd vdd sg13_lv_pmos w=1u l=1u      ; half cell, 0.6 uA
-xdead1 alive en dead1 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down, about 80 nA
-xdead2 dead1 en dead2 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
-xdead3 dead2 en dead3 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
-xdead4 dead3 en dead4 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
-xdead5 dead4 en dead5 vss sg13_lv_nmos w=0.15u l=50u  ; weak pull-down
-xdead6 dead5 en vss vss sg13_lv_nmos w=0.15u l=50u    ; weak pull-down
+* xdetect copies xma1, so it carries the loop current only once xma1 regulates; until then the
+* weak pull-up holds dead high and kick on. Leakage and a headroom-starved loop both leave
+* xma1 short of half the mirror current, so they count as dead at any supply level.
+xalive dead pgate vdd vdd sg13_lv_pmos w=1u l=1u       ; half cell, 0.6 uA
+xdetect dead rp vss vss sg13_lv_nmos w=6u l=2u         ; copy of xma1
+xweak dead vss vdd vdd sg13_lv_pmos w=0.15u l=20u      ; rail-held pull-up, small gate to follow a fast ramp
+xaliven alive dead vss vss sg13_lv_nmos w=0.5u l=4u    ; long, its gate holds the kick until pgate has followed
+xalivep alive dead vdd vdd sg13_lv_pmos w=1u l=4u      ; long, gate load on dead
 xkickn kick alive vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
 xkickp kick alive vdd vdd sg13_lv_pmos w=1u l=0.13u    ; minimum
 xinjsw kick_src en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; open in power-down
-xinj kick_src kick rdrive vss sg13_lv_nmos w=0.5u l=0.5u ; follower kick, tens of uA
+xinj kick_src kick rdrive vss sg13_lv_nmos w=0.15u l=4u ; follower kick, a few uA, so the loop does not overshoot and collapse
 
 * ZERO-TC VOLTAGE LOOP
 * Same topology as the reference, but xmaz runs near its zero temperature coefficient, so
@@ -63,14 +61,14 @@ xpd3 pdiode3 vbp pdiode2 vdd sg13_lv_pmos w=10u l=2u  ; unit
 xpd4 vbp vbp pdiode3 vdd sg13_lv_pmos w=10u l=2u      ; unit
 
 * PRECHARGE
-* vbp and vbn get about 20 uA, vcg 10 uA, each into a switched copy of its own diode, so the
-* line lands near its final level (vbn 30 % high in current) instead of overshooting. The
-* switches open when ready rises.
+* vbp gets about 20 uA and vcg 10 uA, each into a switched copy of its own diode, so the line
+* lands near its final level. vbn gets a 20 uA source only: any part of the precharge left on
+* raises vbn and so keeps the replica satisfied, which leaves no half-on state. The switches
+* open when ready rises; park closes the parking devices a few ns later, so they never pull
+* on pgate or vcg through a switch that is still open.
 xnpre vbn npre_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=16   ; 16 mirror cells, 20 uA
 xnpresw npre_gate precharge_b pgate vdd sg13_lv_pmos w=1u l=0.13u ; gate switch, no kickback into pgate
-xnpreoff npre_gate precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks xnpre off
-xnboost nboost vbn vss vss sg13_lv_nmos w=15u l=2u ng=3      ; 3 units, vbn lands 30 % high for a fast ready
-xnboostsw vbn precharge nboost vss sg13_lv_nmos w=2u l=0.13u ; switch
+xnpreoff npre_gate park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks xnpre off
 xcfeed cfeed pgate vdd vdd sg13_lv_pmos w=2u l=1u            ; mirror cell
 xcfeedsw pcdiode precharge_b cfeed vdd sg13_lv_pmos w=1u l=0.13u ; switch
 xcdiode pcdiode pcdiode vss vss sg13_lv_nmos w=2u l=1u       ; sink cell
@@ -86,7 +84,7 @@ xcpresw vcg precharge cboost_snk vss sg13_lv_nmos w=1u l=0.13u ; switch
 xrbboost vdd shiftboost vss rhigh w=0.5u l=9.8u           ; xrb / 10
 xm2boost cboost cboost shiftboost vdd sg13_lv_pmos w=40u l=0.5u ng=10 ; 10 replicas at 10 uA
 xcboostsw vcg precharge cboost vss sg13_lv_nmos w=1u l=0.13u ; switch, takes the boost gate off vcg too
-xcboostoff cboost precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks the boost off
+xcboostoff cboost park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks the boost off
 
 * READY DETECT
 * Eight units in series carry 0.625 uA when vbn has settled; the reference branch carries
@@ -115,16 +113,20 @@ xnor4 ready kick nor vdd sg13_lv_pmos w=1u l=0.13u        ; minimum
 * Gated with en so that every precharge switch is open in power-down.
 xnand1 precharge_b waiting nand vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xnand2 nand en vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum
-xnand3 precharge_b waiting vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; minimum
+xnand3 precharge_b waiting vdd vdd sg13_lv_pmos w=2u l=0.13u    ; opens the gate switches fast
 xnand4 precharge_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; minimum
 xi4n precharge precharge_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
 xi4p precharge precharge_b vdd vdd sg13_lv_pmos w=1u l=0.13u    ; minimum
+xi5n park_b precharge vss vss sg13_lv_nmos w=0.5u l=0.13u       ; minimum
+xi5p park_b precharge vdd vdd sg13_lv_pmos w=1u l=0.13u         ; minimum
+xi6n park park_b vss vss sg13_lv_nmos w=0.15u l=10u            ; weak, the parks close a few ns after the switches open
+xi6p park park_b vdd vdd sg13_lv_pmos w=1u l=0.13u              ; minimum
 
 * POWER-DOWN
 xoff1 pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; minimum, static pull
 xoff2 rdrive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
 xoff3 rp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
-xoff4 alive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
+xoff4 dead en vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; minimum, static pull
 xoff5 zgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; minimum, static pull
 xoff6 zdrive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull
 xoff7 zp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, static pull

@@ -195,9 +195,10 @@ light. Their findings (19 to 23) and the builders' own (17, 18, 24 to 27) are be
        crossing, 85 C). The gap between X and sp does not scale with the supply, and the plan only checked
        slow_cold at 1.08 V.
      - serious
-     - Open. A first attempt moves X 40 mV closer to vdd through the vcg shift. The lasting fix lets X follow sp
-       (vcg from a replica of M3 at its least current) or narrows M3's current swing.
-     - zin bench with 10 uA at every corner (listed in signoff/pending)
+     - X moved 40 mV closer to vdd through the vcg shift (xrb in sial_bias), and the bias start-up was
+       reworked. zin at fast_hot with 10 uA is now 21.9 ohm, met but with little margin. A lasting fix lets X
+       follow sp (vcg from a replica of M3 at its least current) or narrows M3's current swing.
+     - zin bench with 10 uA at every corner
    * - 20
      - CMRR with 10 uA of DC photocurrent and no mismatch is 36.8 dB at tt (36.3 dB at fast_hot, 30.2 dB at
        the sf crossing), 96 dB dark. The two sides' M3 gm differ by 1.8 times, so their shunt loops miss
@@ -232,14 +233,18 @@ light. Their findings (19 to 23) and the builders' own (17, 18, 24 to 27) are be
        of input impedance.
      - serious
      - Every AC bench and the trim bench take their operating point from a transient power-up (ngspice optran)
-       in a fresh circuit for each case. Making the enabled DC point unique in sial_bias is in hand.
+       in a fresh circuit for each case. sial_bias now has no DC state with the kick on and the reference dead,
+       and no half-on precharge (the vbn precharge only sources), so a plain ``.op`` lands right at tt. At
+       slow_cold and fast_hot a plain ``.op`` does not converge at all (listed).
      - zin, gain, cmrr, loops, noise, psrr and trim benches
    * - 25
      - slow_cold, 10 us supply ramp: ready rises for about 2 us while vdd is 0.62 to 0.82 V and vbn is still
        0.04 V, so the clamps open on a dead bias, and the startup bench stops with 'timestep too small'.
      - serious
-     - In hand in sial_bias (ready held low until the replica conducts).
-     - startup bench at every corner
+     - The start-up now senses a copy of xma1, which conducts only when the loop regulates, so kick stays on
+       and ready low on a dead or starved loop; the precharge switches close in order. ready still rises early
+       below 0.35 V and once at 0.47 V on a 100 us ramp at fast_hot (listed).
+     - startup bench at every corner (settles by the end of the ramp); ramp runs outside CI
    * - 26
      - The raw output offset over 30 samples at tt spans -825 to +872 nA, wider than the +-775 nA trim range,
        so one sample keeps 77 nA after trim against the 60 nA row.

@@ -28,7 +28,39 @@ flag, a signed 5-bit trim DAC, and a power-down pin.
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of the whole sign-off run made on 2026-12-24 with `signoff run
+signoff/sial_front.toml` (signoff 1.6c) on the files of this commit. Every figure is from the schematic: no block
+is drawn yet, so the rows that name an extracted core are judged on the schematic here. "Where" is the corner
+of the worst figure. Mismatch rows are 30 fixed-seed samples at tt. zin, gain and cmrr run both dark and with
+10 uA of DC photocurrent, and the worst case counts. The model, logic and flow rows have no bench yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input impedance at 100 kHz, each input, extracted core | at most 25 | 21.924 | ohm | fast_hot | 9.6548 | 21.924 | met on the schematic |
+| Current-gain -3 dB bandwidth, 10 pF source, extracted core | at least 3 | 7.1751 | MHz | fast_hot | 7.1751 | 10.394 | met on the schematic |
+| Current-gain peaking, 10 pF source, extracted core | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| Common-mode input current to differential output at 100 kHz, least over mismatch, schematic | at least 40 | 35.339 | dB | tt sample 25 | 35.339 | 73.962 | missed on the schematic |
+| Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic | at most 60 | 90.293 | nA | tt sample 13 | 4.191 | 90.293 | missed on the schematic |
+| Enable to output settled within 1 % | at most 2 | 0.88155 | us | slow_cold | 0.82408 | 0.88155 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.36169 | uA | fast_hot | 0.36169 | 0.36169 | met on the schematic |
+| Supply power, active | at most 300 | 203.09 | uW | tt | 203.09 | 203.09 | met on the schematic |
+| Input-referred current noise at 100 kHz, from .noise | at most 5 | 4.415 | pA/rtHz | fast_hot | 4.2297 | 4.415 | met on the schematic (stretch) |
+| Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic | at most 30 | 1.1545 | nA | tt sample 25 | 0.097076 | 1.1545 | met on the schematic (stretch) |
+| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.98, at most 1.02 | 0.99848 |  | tt | 0.99848 | 0.99848 | met on the schematic |
+| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 0.99638 |  | slow_cold | 0.99638 | 0.9989 | met on the schematic |
+| Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 50.78 | deg | slow_cold | 50.78 | 52.638 | met on the schematic |
+| Phase margin of the shunt loop, 10 pF source | at least 45 | 51.804 | deg | fast_hot | 51.804 | 52.575 | met on the schematic |
+| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Verilog-A model against the transistors on -3 dB bandwidth | at most 15 |  | % |  |  |  | not measured |
+| Checks failed by the self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs in power-down, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+
+Two binding rows are missed. CMRR with 10 uA of DC photocurrent is 36.8 dB even without mismatch, and two of 30
+offset samples fall outside the trim range. Both are on `signoff/pending` with their causes, and
+`doc/design_review.rst` keeps the review findings behind them.
 
 ## Pins
 
