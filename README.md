@@ -108,4 +108,12 @@ The project needs ngspice 45 with the PSP OSDI models of the kit, the IHP SG13G2
 `read_slang`, Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS
 from `signoff run` means the macro is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
-CI_TIME
+The AC benches and the trim bench take their operating point from a transient power-up (ngspice `optran`), in a
+fresh circuit for each case, because a plain `.op` of the macro can land in a state that the powered-up macro never
+reaches. signoff notes this under each such bench.
+
+## CI
+
+`.ci/run` installs make, patch, rsync and pytest, runs `make test`, then `signoff run signoff/sial_front.toml`, and
+prints `signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 3 min 48 s
+of wall time (27 min of CPU) on 2026-12-24 and ended SIGNOFF OPEN.
