@@ -46,3 +46,14 @@ Wide PMOS fingers
 
 The mirror's PMOS units were first drawn as two 12.5 um fingers, beyond the 10 um width for which the kit's
 model is stated. They now use three fingers of 8.3 um; func at tt moved from 0.9984 to 0.9986.
+
+Offset after trim, attempt 1
+----------------------------
+
+The trim bench over 30 samples at tt left 90.3 nA on one sample, because two raw offsets (-821 and +826 nA) lie
+outside the +-775 nA trim range. The input sinks dominate the raw offset. In a scratch copy we drew each input
+sink unit at twice the width and length (w=8.5u l=4u in two fingers, four times the area, width set so that the
+supply current stays near nominal). The raw offset sigma fell from about 400 to 220 nA and every sample trimmed
+to 29.5 nA or less. The same whole run missed zin at fast_hot (25.9 ohm with 10 uA), lowered the aux-loop margin
+at slow_cold to 47.7 degrees, and lost one cmrr sample to a failed power-up. The change was not taken. The next
+attempt must keep the input node's capacitance and the M3 quiescent current where they are.
