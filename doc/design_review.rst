@@ -249,7 +249,8 @@ light. Their findings (19 to 23) and the builders' own (17, 18, 24 to 27) are be
      - The raw output offset over 30 samples at tt spans -825 to +872 nA, wider than the +-775 nA trim range,
        so one sample keeps 77 nA after trim against the 60 nA row.
      - serious
-     - Open. Larger input sinks and IB1 units (the main contributors), kept inside their headroom.
+     - Open. Input sink units at four times the area trimmed every sample to 29.5 nA but missed zin at
+       fast_hot (design failures, "Offset after trim, attempt 1"); the next attempt must keep the input node as it is.
      - trim bench over 30 samples (listed in signoff/pending)
    * - 27
      - The supply current is 168 uA at tt, against the plan's 160 uA, because the aux bias unit and the sp sink
