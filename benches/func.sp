@@ -18,8 +18,8 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(vdd) v(xdut.sp) v(xdut.sn) v(xdut.xcore.xp) v(xdut.xcore.xn)
-+ v(xdut.xmirror.dp) v(xdut.xmirror.dn) i(vlp) i(vln) i(vsup)
+save v(inp) v(inn) v(outn) v(vdd) v(xdut.sp) v(xdut.xcore.xp) v(xdut.xmirror.dp)
++ i(vlp) i(vln) i(vsup)
 tran 5n 35u 0 20n
 
 let iout = i(vlp) - i(vln)
