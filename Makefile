@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff clean
+.PHONY: all ctrl check-ctrl test func sim signoff crossings clean
 
 all: test
 
@@ -27,6 +27,10 @@ sim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# OUTSIDE CI
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-.subckt sial_aux vdd vss inp inn ref vbp gp gn en en_b
+.subckt sial_aux vdd vss inp inn ref vbp gp gn cms cmg en en_b
 
 * TAIL
 xtail1 tail vbp vdd vdd sg13_lv_pmos w=10u l=2u  ; vbp unit, 5 uA
@@ -63,12 +63,14 @@ xsl2 ms nb vss vss sg13_lv_nmos w=2u l=2u  ; sink unit bottom
 xsh2 sd nb ms vss sg13_lv_nmos w=8u l=0.5u ng=2  ; sink unit top
 
 * COMMON-MODE FEEDBACK
-xsensep gp cm vss rhigh w=0.5u l=120u  ; 0.36 MOhm, short enough to keep the cm pole above the loop crossover
-xsensen gn cm vss rhigh w=0.5u l=120u  ; matches xsensep
-xcpl mcp cm vss vss sg13_lv_nmos w=0.3u l=1.5u  ; composite bottom, small gate area on cm
-xcph gp cm mcp vss sg13_lv_nmos w=1.2u l=0.6u  ; composite top, puts gp near 0.51 V at the remaining 2 uA
-xcnl mcn cm vss vss sg13_lv_nmos w=0.3u l=1.5u  ; matches xcpl
-xcnh gn cm mcn vss sg13_lv_nmos w=1.2u l=0.6u  ; matches xcph
+* The sense midpoint cms and the feedback gates cmg are joined one level up, so the loops bench can break
+* this loop as it breaks the others.
+xsensep gp cms vss rhigh w=0.5u l=120u  ; 0.36 MOhm, short enough to keep the cm pole above the loop crossover
+xsensen gn cms vss rhigh w=0.5u l=120u  ; matches xsensep
+xcpl mcp cmg vss vss sg13_lv_nmos w=0.3u l=1.5u  ; composite bottom, small gate area on cmg
+xcph gp cmg mcp vss sg13_lv_nmos w=1.2u l=0.6u  ; composite top, puts gp near 0.51 V at the remaining 2 uA
+xcnl mcn cmg vss vss sg13_lv_nmos w=0.3u l=1.5u  ; matches xcpl
+xcnh gn cmg mcn vss sg13_lv_nmos w=1.2u l=0.6u  ; matches xcph
 xcwp gp vss cparasitic c=10f
 xcwn gn vss cparasitic c=10f
 

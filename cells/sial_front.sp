@@ -5,7 +5,7 @@ xctrl vdd vss pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
 
 xbias vdd vss en en_b vbn vbp vcg ref ready sial_bias
 
-xaux vdd vss inp inn ref vbp gp gn en en_b sial_aux
+xaux vdd vss inp inn ref vbp gp gn cm cm en en_b sial_aux
 
 xcore vdd vss inp inn gp gn sp sn vbn vbp vcg en en_b clamp clamp_b sial_core
 
