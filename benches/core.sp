@@ -1,0 +1,35 @@
+* sial_core in the whole macro: input-node level, dark and with 10 uA of light
+.include ../cells/sial_front.sp
+.include ../cells/sial_bias.sp
+.include ../cells/sial_aux.sp
+.include ../cells/sial_mirror.sp
+.include ../cells/sial_dac.sp
+.include ../cells/sial_ctrl.sp
+.include lib/pin_driver.sp
+.include lib/next_stage.sp
+.include lib/photodiode.sp
+.include lib/pins_static.sp
+.include lib/pd_static.sp
+.param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0 light=0
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+iph inn inp dc {light} pwl(0 {light} 1 {light})
+
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
+
+.control
+set num_threads=1
+save v(inp) v(inn)
+optran 1 0 0 10n 8u 4u
+op
+let level = (v(inp) + v(inn)) / 2
+echo "input_level_v = $&level"
+alterparam light=10u
+reset
+optran 1 0 0 10n 8u 4u
+op
+let level = (v(inp) + v(inn)) / 2
+echo "input_level_v = $&level"
+.endc
+.end
