@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff crossings clean
+.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings clean
 
 all: test
 
@@ -17,6 +17,16 @@ check-ctrl:
 # TESTS
 test: check-ctrl
 	$(PYTHON) -m pytest -q tests
+
+# LAYOUT
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/draw.py
+
+rules: layout
+	$(PYTHON) rules/own_rules.py build/gds/sial_core.gds
+	$(PYTHON) rules/own_rules.py build/gds/sial_mirror.gds
 
 # SIMULATION
 func:

@@ -300,6 +300,26 @@ def draw(cell_name):
         reach[net] = (low, high)
         drawer.box((50, 0), column[net] - 100, low - 100, column[net] + 100, high + 100)
 
+    # SUBSTRATE GUARD RING, TIED TO VSS ON ITS TOP AND BOTTOM SIDES
+    bbox = drawer.top.bbox()
+    margin, ring = 2000, 780
+    x1, y1 = snap(bbox.left - margin - ring), snap(bbox.bottom - margin - ring)
+    x2, y2 = snap(bbox.right + margin), snap(bbox.top + margin)
+    side = drawer.pcell("ptap1", {"w": um((x2 + ring - x1) * 1e-9), "l": um(ring * 1e-9)})
+    drawer.place(side, x1, y1)
+    drawer.place(side, x1, y2)
+    upright = drawer.pcell("ptap1", {"w": um(ring * 1e-9), "l": um((y2 - y1 - ring) * 1e-9)})
+    drawer.place(upright, x1, y1 + ring)
+    drawer.place(upright, x2, y1 + ring)
+    for left, bottom, right, top in ((x1, y1, x2 + ring, y1 + ring), (x1, y2, x2 + ring, y2 + ring),
+                                     (x1, y1, x1 + ring, y2 + ring), (x2, y1, x2 + ring, y2 + ring)):
+        drawer.box((8, 0), left + 140, bottom + 160, right - 140, top - 160)
+    for ring_y in (y1 + ring // 2, y2 + ring // 2):
+        drawer.via("Metal1", "Metal4", column["vss"], ring_y)
+        for metal in ((10, 0), (30, 0)):
+            drawer.box(metal, column["vss"] - 200, ring_y - 200, column["vss"] + 200, ring_y + 200)
+    drawer.box((50, 0), column["vss"] - 100, y1 + ring // 2 - 100, column["vss"] + 100, y2 + ring // 2 + 100)
+
     # PORTS
     for net in ports:
         # a port that no device of this block uses still gets its pin
