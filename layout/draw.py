@@ -124,12 +124,9 @@ def um(length):
     return f"{round(length * 1e6, 3)}u"
 
 
-def fingers_of(device, matched):
-    # a matched device needs an even number of fingers, one half in each row
-    count = device["ng"]
-    if matched and count % 2:
-        count *= 2
-    return count
+def finger_width(device):
+    # fingers keep the schematic's own width, since narrower ones shift the threshold
+    return round(device["w"] / device["ng"] * 1e8) / 1e8
 
 
 def sequence(names, counts):
@@ -148,24 +145,31 @@ def rows_of(cell, devices):
     rows = []
     for kind, style, patterns in GROUPS[cell]:
         names = [name for pattern in patterns for name in expand(pattern, devices)]
-        matched = style == "matched"
-        counts = {name: fingers_of(devices[name], matched) // (2 if matched else 1) for name in names}
-        order = sequence(names, counts)
-        if matched:
-            rows += [(kind, names, order, True), (kind, names, order[::-1], True)]
-        else:
-            rows.append((kind, names, order, False))
+        if style != "matched":
+            rows.append((kind, names, sequence(names, {name: devices[name]["ng"] for name in names})))
+            continue
+
+        # each device's fingers are split over the two rows; an odd one out goes to the rows in turn
+        first, second = {}, {}
+        turn = 0
+        for name in names:
+            count = devices[name]["ng"]
+            first[name] = second[name] = count // 2
+            if count % 2:
+                (first if turn == 0 else second)[name] += 1
+                turn ^= 1
+        rows.append((kind, names, sequence(names, first)))
+        rows.append((kind, names, sequence(names, second)[::-1]))
     return rows
 
 
-def draw_row(drawer, devices, kind, order, matched, y0):
+def draw_row(drawer, devices, kind, order, y0):
     """Places one row with its dummies and ties; returns its terminals and height."""
     terminals = []
     finger = {}
     for name in set(order):
         device = devices[name]
-        count = fingers_of(device, matched)
-        width = round(device["w"] / count * 1e8) / 1e8
+        width = finger_width(device)
         if kind == "rhigh":
             finger[name] = drawer.pcell("rhigh", {"w": um(device["w"]), "l": um(device["l"])})
         else:
@@ -200,14 +204,14 @@ def draw_row(drawer, devices, kind, order, matched, y0):
             terminals.append(("down", device["s"], center, bottom_pad))
         else:
             drawer.place(cell, origin_x, y0)
-            finger_width = round(device["w"] / fingers_of(device, matched) * 1e8) * 10
+            finger_height = round(finger_width(device) * 1e9)
             length = round(device["l"] * 1e9)
             left_strip = origin_x + 150
             right_strip = origin_x + 300 + 40 + length + 40 + 150
             gate = origin_x + 340 + length // 2
             nets = (device["s"], device["g"], device["d"]) if role == "device" else (RAIL[kind],) * 3
-            terminals.append(("up", nets[0], left_strip, y0 + finger_width - 150))
-            terminals.append(("up", nets[2], right_strip, y0 + finger_width - 150))
+            terminals.append(("up", nets[0], left_strip, y0 + finger_height - 150))
+            terminals.append(("up", nets[2], right_strip, y0 + finger_height - 150))
             draw_gate_head(drawer, gate, length, y0)
             terminals.append(("down_gate", nets[1], gate, y0 - HEAD_DROP))
         x = origin_x + box.right + FINGER_GAP
@@ -240,7 +244,7 @@ def draw(cell_name):
     ports, devices = read_devices(cell_name)
     drawer = Drawer(cell_name)
     rows = rows_of(cell_name, devices)
-    placed = set(name for _, names, _, _ in rows for name in names)
+    placed = set(name for _, names, _ in rows for name in names)
     missing = set(devices) - placed
     if missing:
         raise SystemExit(f"{cell_name}: devices not in any group: {sorted(missing)}")
@@ -250,11 +254,11 @@ def draw(cell_name):
     y = 0
     right = 0
     wells = []
-    for kind, names, order, matched in rows:
+    for kind, names, order in rows:
         gate_nets = sorted({devices[name]["s" if kind == "rhigh" else "g"] for name in names} | {RAIL.get(kind, "vss")})
         gate_tracks = {net: y + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
         y = y + len(gate_nets) * TRACK_PITCH + 1200
-        terminals, height, row_right = draw_row(drawer, devices, kind, order, matched, y)
+        terminals, height, row_right = draw_row(drawer, devices, kind, order, y)
         right = max(right, row_right)
         if kind == "pmos":
             wells.append((y, height, row_right))
