@@ -57,3 +57,20 @@ supply current stays near nominal). The raw offset sigma fell from about 400 to 
 to 29.5 nA or less. The same whole run missed zin at fast_hot (25.9 ohm with 10 uA), lowered the aux-loop margin
 at slow_cold to 47.7 degrees, and lost one cmrr sample to a failed power-up. The change was not taken. The next
 attempt must keep the input node's capacitance and the M3 quiescent current where they are.
+
+Narrow layout fingers moved the sink currents
+---------------------------------------------
+
+The first drawing split every matched device with an odd finger count into twice as many fingers of half
+the width, so that each of its two mirrored rows held one half. With the drawn sial_core the zin bench read
+28.4 ohm on the lit input at tt against 16.6 ohm on the schematic (``signoff sim`` with the drawn core, 10 uA of
+light). Removing every extracted capacitor left 27.5 ohm, so the wiring was not the cause. The 2.5 um fingers of
+the input and sp sinks sit at another threshold than the 5 um units of the vbn diode, so the sinks carried
+another current and M3 kept less of it. The drawing now keeps the schematic's finger width and splits an odd
+finger count unevenly over the two rows; the lit figure is 16.7 ohm.
+
+KLayout ends with status 0 on SystemExit
+----------------------------------------
+
+A layout script stopped by ``SystemExit`` (a port with no device) wrote no GDS, and ``klayout -zz -r`` still
+returned 0. The drawing script now catches every failure, prints it and leaves through ``os._exit(1)``.
