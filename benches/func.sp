@@ -18,8 +18,16 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outn) v(vdd) v(xdut.sp) v(xdut.xcore.xp) v(xdut.xmirror.dp)
-+ i(vlp) i(vln) i(vsup)
+save v(inp) v(inn) i(vlp) i(vln) i(vsup)
++ @n.xdut.xcore.xib1p1.nsg13_lv_pmos[vds] @n.xdut.xcore.xib1p1.nsg13_lv_pmos[vdss] @n.xdut.xcore.xib1n1.nsg13_lv_pmos[vds] @n.xdut.xcore.xib1n1.nsg13_lv_pmos[vdss]
++ @n.xdut.xcore.xm2p.nsg13_lv_pmos[vds] @n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss] @n.xdut.xcore.xm2n.nsg13_lv_pmos[vds] @n.xdut.xcore.xm2n.nsg13_lv_pmos[vdss]
++ @n.xdut.xcore.xksp1.nsg13_lv_nmos[vds] @n.xdut.xcore.xksp1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xksn1.nsg13_lv_nmos[vds] @n.xdut.xcore.xksn1.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xkip1.nsg13_lv_nmos[vds] @n.xdut.xcore.xkip1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xkin1.nsg13_lv_nmos[vds] @n.xdut.xcore.xkin1.nsg13_lv_nmos[vdss]
++ @n.xdut.xmirror.xm3p1.nsg13_lv_pmos[vds] @n.xdut.xmirror.xm3p1.nsg13_lv_pmos[vdss] @n.xdut.xmirror.xm3n1.nsg13_lv_pmos[vds] @n.xdut.xmirror.xm3n1.nsg13_lv_pmos[vdss]
++ @n.xdut.xmirror.xm4p.nsg13_lv_pmos[vds] @n.xdut.xmirror.xm4p.nsg13_lv_pmos[vdss] @n.xdut.xmirror.xm4n.nsg13_lv_pmos[vds] @n.xdut.xmirror.xm4n.nsg13_lv_pmos[vdss]
++ @n.xdut.xmirror.xm5p.nsg13_lv_pmos[vds] @n.xdut.xmirror.xm5p.nsg13_lv_pmos[vdss] @n.xdut.xmirror.xm5n.nsg13_lv_pmos[vds] @n.xdut.xmirror.xm5n.nsg13_lv_pmos[vdss]
++ @n.xdut.xmirror.xdp.nsg13_lv_nmos[vds] @n.xdut.xmirror.xdp.nsg13_lv_nmos[vdss] @n.xdut.xmirror.xdn.nsg13_lv_nmos[vds] @n.xdut.xmirror.xdn.nsg13_lv_nmos[vdss]
++ @n.xdut.xmirror.xop.nsg13_lv_nmos[vds] @n.xdut.xmirror.xop.nsg13_lv_nmos[vdss] @n.xdut.xmirror.xon.nsg13_lv_nmos[vds] @n.xdut.xmirror.xon.nsg13_lv_nmos[vdss]
 tran 5n 35u 0 20n
 
 let iout = i(vlp) - i(vln)
@@ -40,15 +48,96 @@ echo "gain = $&gain_value"
 echo "overshoot_pct = $&overshoot_value"
 echo "dark_offset_na = $&dark_na"
 
-* OPERATING POINT, LIT AND DARK: M3 DRAINS ON THE INPUTS, M4 ON THE OPPOSITE OUTPUT, M5 ON THE MIRROR DIODE
+* OPERATING POINT WITH 10 UA OF LIGHT
+* Each current source prints its Vds (Vsd) and the model's own saturation voltage (PSP vdss) on the
+* side where the ratio is lower. inp is lit, so M3p carries its least current and M2p has its least room.
+let ib1_ratio_p = @n.xdut.xcore.xib1p1.nsg13_lv_pmos[vds] / @n.xdut.xcore.xib1p1.nsg13_lv_pmos[vdss]
+let ib1_ratio_n = @n.xdut.xcore.xib1n1.nsg13_lv_pmos[vds] / @n.xdut.xcore.xib1n1.nsg13_lv_pmos[vdss]
+meas tran ib1_vds_p avg @n.xdut.xcore.xib1p1.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran ib1_vds_n avg @n.xdut.xcore.xib1n1.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran ib1_ratio_lit_p avg ib1_ratio_p from=28.5u to=30u
+meas tran ib1_ratio_lit_n avg ib1_ratio_n from=28.5u to=30u
+let ib1_vds_ratio = (ib1_ratio_lit_p + ib1_ratio_lit_n - abs(ib1_ratio_lit_p - ib1_ratio_lit_n)) / 2
+echo "ib1_vds_ratio = $&ib1_vds_ratio"
+
+let m2_ratio_p = @n.xdut.xcore.xm2p.nsg13_lv_pmos[vds] / @n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss]
+let m2_ratio_n = @n.xdut.xcore.xm2n.nsg13_lv_pmos[vds] / @n.xdut.xcore.xm2n.nsg13_lv_pmos[vdss]
+meas tran m2_vds_p avg @n.xdut.xcore.xm2p.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m2_vds_n avg @n.xdut.xcore.xm2n.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m2_ratio_lit_p avg m2_ratio_p from=28.5u to=30u
+meas tran m2_ratio_lit_n avg m2_ratio_n from=28.5u to=30u
+let m2_vds_ratio = (m2_ratio_lit_p + m2_ratio_lit_n - abs(m2_ratio_lit_p - m2_ratio_lit_n)) / 2
+echo "m2_vds_ratio = $&m2_vds_ratio"
+
+let sp_sink_ratio_p = @n.xdut.xcore.xksp1.nsg13_lv_nmos[vds] / @n.xdut.xcore.xksp1.nsg13_lv_nmos[vdss]
+let sp_sink_ratio_n = @n.xdut.xcore.xksn1.nsg13_lv_nmos[vds] / @n.xdut.xcore.xksn1.nsg13_lv_nmos[vdss]
+meas tran sp_sink_vds_p avg @n.xdut.xcore.xksp1.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran sp_sink_vds_n avg @n.xdut.xcore.xksn1.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran sp_sink_ratio_lit_p avg sp_sink_ratio_p from=28.5u to=30u
+meas tran sp_sink_ratio_lit_n avg sp_sink_ratio_n from=28.5u to=30u
+let sp_sink_vds_ratio = (sp_sink_ratio_lit_p + sp_sink_ratio_lit_n - abs(sp_sink_ratio_lit_p - sp_sink_ratio_lit_n)) / 2
+echo "sp_sink_vds_ratio = $&sp_sink_vds_ratio"
+
+let in_sink_ratio_p = @n.xdut.xcore.xkip1.nsg13_lv_nmos[vds] / @n.xdut.xcore.xkip1.nsg13_lv_nmos[vdss]
+let in_sink_ratio_n = @n.xdut.xcore.xkin1.nsg13_lv_nmos[vds] / @n.xdut.xcore.xkin1.nsg13_lv_nmos[vdss]
+meas tran in_sink_vds_p avg @n.xdut.xcore.xkip1.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran in_sink_vds_n avg @n.xdut.xcore.xkin1.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran in_sink_ratio_lit_p avg in_sink_ratio_p from=28.5u to=30u
+meas tran in_sink_ratio_lit_n avg in_sink_ratio_n from=28.5u to=30u
+let in_sink_vds_ratio = (in_sink_ratio_lit_p + in_sink_ratio_lit_n - abs(in_sink_ratio_lit_p - in_sink_ratio_lit_n)) / 2
+echo "in_sink_vds_ratio = $&in_sink_vds_ratio"
+
+let m3_ratio_p = @n.xdut.xmirror.xm3p1.nsg13_lv_pmos[vds] / @n.xdut.xmirror.xm3p1.nsg13_lv_pmos[vdss]
+let m3_ratio_n = @n.xdut.xmirror.xm3n1.nsg13_lv_pmos[vds] / @n.xdut.xmirror.xm3n1.nsg13_lv_pmos[vdss]
+meas tran m3_vds_p avg @n.xdut.xmirror.xm3p1.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m3_vds_n avg @n.xdut.xmirror.xm3n1.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m3_ratio_lit_p avg m3_ratio_p from=28.5u to=30u
+meas tran m3_ratio_lit_n avg m3_ratio_n from=28.5u to=30u
+let m3_vds_ratio = (m3_ratio_lit_p + m3_ratio_lit_n - abs(m3_ratio_lit_p - m3_ratio_lit_n)) / 2
+echo "m3_vds_ratio = $&m3_vds_ratio"
+
+let m4_ratio_p = @n.xdut.xmirror.xm4p.nsg13_lv_pmos[vds] / @n.xdut.xmirror.xm4p.nsg13_lv_pmos[vdss]
+let m4_ratio_n = @n.xdut.xmirror.xm4n.nsg13_lv_pmos[vds] / @n.xdut.xmirror.xm4n.nsg13_lv_pmos[vdss]
+meas tran m4_vds_p avg @n.xdut.xmirror.xm4p.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m4_vds_n avg @n.xdut.xmirror.xm4n.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m4_ratio_lit_p avg m4_ratio_p from=28.5u to=30u
+meas tran m4_ratio_lit_n avg m4_ratio_n from=28.5u to=30u
+let m4_vds_ratio = (m4_ratio_lit_p + m4_ratio_lit_n - abs(m4_ratio_lit_p - m4_ratio_lit_n)) / 2
+echo "m4_vds_ratio = $&m4_vds_ratio"
+
+let m5_ratio_p = @n.xdut.xmirror.xm5p.nsg13_lv_pmos[vds] / @n.xdut.xmirror.xm5p.nsg13_lv_pmos[vdss]
+let m5_ratio_n = @n.xdut.xmirror.xm5n.nsg13_lv_pmos[vds] / @n.xdut.xmirror.xm5n.nsg13_lv_pmos[vdss]
+meas tran m5_vds_p avg @n.xdut.xmirror.xm5p.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m5_vds_n avg @n.xdut.xmirror.xm5n.nsg13_lv_pmos[vds] from=28.5u to=30u
+meas tran m5_ratio_lit_p avg m5_ratio_p from=28.5u to=30u
+meas tran m5_ratio_lit_n avg m5_ratio_n from=28.5u to=30u
+let m5_vds_ratio = (m5_ratio_lit_p + m5_ratio_lit_n - abs(m5_ratio_lit_p - m5_ratio_lit_n)) / 2
+echo "m5_vds_ratio = $&m5_vds_ratio"
+
+let mirror_in_ratio_p = @n.xdut.xmirror.xdp.nsg13_lv_nmos[vds] / @n.xdut.xmirror.xdp.nsg13_lv_nmos[vdss]
+let mirror_in_ratio_n = @n.xdut.xmirror.xdn.nsg13_lv_nmos[vds] / @n.xdut.xmirror.xdn.nsg13_lv_nmos[vdss]
+meas tran mirror_in_vds_p avg @n.xdut.xmirror.xdp.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran mirror_in_vds_n avg @n.xdut.xmirror.xdn.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran mirror_in_ratio_lit_p avg mirror_in_ratio_p from=28.5u to=30u
+meas tran mirror_in_ratio_lit_n avg mirror_in_ratio_n from=28.5u to=30u
+let mirror_in_vds_ratio = (mirror_in_ratio_lit_p + mirror_in_ratio_lit_n - abs(mirror_in_ratio_lit_p - mirror_in_ratio_lit_n)) / 2
+echo "mirror_in_vds_ratio = $&mirror_in_vds_ratio"
+
+let mirror_out_ratio_p = @n.xdut.xmirror.xop.nsg13_lv_nmos[vds] / @n.xdut.xmirror.xop.nsg13_lv_nmos[vdss]
+let mirror_out_ratio_n = @n.xdut.xmirror.xon.nsg13_lv_nmos[vds] / @n.xdut.xmirror.xon.nsg13_lv_nmos[vdss]
+meas tran mirror_out_vds_p avg @n.xdut.xmirror.xop.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran mirror_out_vds_n avg @n.xdut.xmirror.xon.nsg13_lv_nmos[vds] from=28.5u to=30u
+meas tran mirror_out_ratio_lit_p avg mirror_out_ratio_p from=28.5u to=30u
+meas tran mirror_out_ratio_lit_n avg mirror_out_ratio_n from=28.5u to=30u
+let mirror_out_vds_ratio = (mirror_out_ratio_lit_p + mirror_out_ratio_lit_n - abs(mirror_out_ratio_lit_p - mirror_out_ratio_lit_n)) / 2
+echo "mirror_out_vds_ratio = $&mirror_out_vds_ratio"
+
+* DARK
+meas tran m5_vsd_dark avg @n.xdut.xmirror.xm5p.nsg13_lv_pmos[vds] from=33.5u to=35u
+meas tran m5_ratio_dark avg m5_ratio_p from=33.5u to=35u
 meas tran vinp_lit avg v(inp) from=28.5u to=30u
 meas tran vinp_dark avg v(inp) from=33.5u to=35u
-meas tran vd_m5p avg v(xdut.xmirror.dp) from=33.5u to=35u
-meas tran vd_m4p avg v(outn) from=33.5u to=35u
-let ib1_headroom = v(vdd) - v(xdut.xcore.xp)
-let m2_headroom = v(xdut.xcore.xp) - v(xdut.sp)
-meas tran ib1_vsd_v avg ib1_headroom from=33.5u to=35u
-meas tran m2_vsd_lit_v avg m2_headroom from=28.5u to=30u
+
 meas tran idd avg i(vsup) from=33.5u to=35u
 let idd_ua = -idd * 1e6
 echo "supply_ua = $&idd_ua"

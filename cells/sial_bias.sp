@@ -38,11 +38,11 @@ xpz2 zdrive zgate vdd vdd sg13_lv_pmos w=10u l=1u      ; copy into xmaz
 xzkick zdrive pgate vdd vdd sg13_lv_pmos w=0.15u l=2u  ; permanent trickle, about 5 % of the loop current
 
 * CASCODE GATE
-* vdd - shift = I(xcsink) * R(xrb), a fixed ratio of Vgs(xmaz). xm2r is M2 itself at a fifth
-* of its current: its lower density leaves Vsg 80 mV below M2, which xrb absorbs, and its
+* vdd - shift = I(xcsink) * R(xrb), a fixed ratio of Vgs(xmaz). xm2r is M2 itself at a tenth
+* of its current: its lower density leaves Vsg below M2, which xrb absorbs, and its
 * steeper temperature slope offsets the rise of the loop current in the fast hot corner.
 xrb vdd shift vss rhigh w=0.5u l=98u                  ; 0.33 V drop, shift sits 0.25 V below vdd
-xm2r vcg vcg shift vdd sg13_lv_pmos w=4u l=0.5u       ; M2 replica at 1 uA
+xm2r vcg vcg shift vdd sg13_lv_pmos w=12u l=0.5u       ; M2 replica at 1 uA
 xcsink vcg zp vss vss sg13_lv_nmos w=0.5u l=3.5u      ; copy of xmaz
 
 * BIAS LINES
@@ -82,7 +82,7 @@ xzpresw zdrive precharge_b zpre vdd sg13_lv_pmos w=1u l=0.13u ; switch
 xcpre cboost_snk pcdiode vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 8 sink cells, 10 uA
 xcpresw vcg precharge cboost_snk vss sg13_lv_nmos w=1u l=0.13u ; switch
 xrbboost vdd shiftboost vss rhigh w=0.5u l=9.8u           ; xrb / 10
-xm2boost cboost cboost shiftboost vdd sg13_lv_pmos w=40u l=0.5u ng=10 ; 10 replicas at 10 uA
+xm2boost cboost cboost shiftboost vdd sg13_lv_pmos w=120u l=0.5u ng=30 ; 10 replicas at 10 uA
 xcboostsw vcg precharge cboost vss sg13_lv_nmos w=1u l=0.13u ; switch, takes the boost gate off vcg too
 xcboostoff cboost park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks the boost off
 

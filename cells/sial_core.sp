@@ -9,26 +9,36 @@ xib1p1 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1p2 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1p3 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1p4 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
+xib1p5 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit, 25 uA for M1 and the sp sink
 xib1n1 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1n2 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1n3 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1n4 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
+xib1n5 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit, 25 uA for M1 and the sp sink
 
 * LEVEL SHIFTERS M2
-xm2p sp vcg xp vdd sg13_lv_pmos w=4u l=0.5u ; vcg replica size
-xm2n sn vcg xn vdd sg13_lv_pmos w=4u l=0.5u ; vcg replica size
+xm2p sp vcg xp vdd sg13_lv_pmos w=12u l=0.5u ; low Vdsat at 10 uA, vcg replica size
+xm2n sn vcg xn vdd sg13_lv_pmos w=12u l=0.5u ; low Vdsat at 10 uA, vcg replica size
 
 * SHUNT NODE SINKS
-* Two series pairs of vbn units give about 5 uA with half the output conductance of one unit,
-* which keeps the shunt loop gain above 100.
+* Four series pairs of vbn units give about 10 uA with half the output conductance of two units.
+* The 10 uA is what sp slews on when M2 cuts off, and 5 uA let a 10 ns step overshoot 15 %.
 xksp1 sp vbn ksp1 vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksp2 ksp1 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksp3 sp vbn ksp3 vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksp4 ksp3 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksp5 sp vbn ksp5 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksp6 ksp5 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksp7 sp vbn ksp7 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksp8 ksp7 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksn1 sn vbn ksn1 vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksn2 ksn1 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksn3 sn vbn ksn3 vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xksn4 ksn3 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksn5 sn vbn ksn5 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksn6 ksn5 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksn7 sn vbn ksn7 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksn8 ksn7 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 
 * INPUT NODE SINKS
 xkip1 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
@@ -38,6 +48,9 @@ xkip4 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkip5 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkip6 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkip7 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xkip8 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit, provisional
+xkip9 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit, provisional
+xkip10 inp vbn vss vss sg13_lv_nmos w=2u l=2u ; partial unit, provisional
 xkin1 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkin2 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkin3 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
@@ -45,6 +58,9 @@ xkin4 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkin5 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkin6 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
 xkin7 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xkin8 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit, provisional
+xkin9 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit, provisional
+xkin10 inn vbn vss vss sg13_lv_nmos w=2u l=2u ; partial unit, provisional
 
 * INPUT CLAMPS
 * In this kit the off-leakage falls with shorter channels, so the switches on the
