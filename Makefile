@@ -28,5 +28,13 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-clean:
-	rm -rf build spec
+# TRIM OVER PROCESS, OUTSIDE CI
+# 30 mismatch samples of the trim bench with ff devices and bcs passives, then ss and wcs, at 27 C and 1.2 V.
+# Both corners run even when the first fails.
+.PHONY: trim-process
+trim-process:
+	status=0; \
+	for corner in ff_bcs_trim ss_wcs_trim; do \
+		signoff sim crossings/trim_process.toml trim --corner $$corner --samples 30 -j 2 --out build/trim_process_$$corner || status=1; \
+	done; \
+	exit $$status

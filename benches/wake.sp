@@ -16,9 +16,16 @@ iph inn inp pwl(0 0 0.2u 10u)
 
 xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 
+* INPUT SINK PROBE
+* The clamps hold inp and inn at vss until ready, so the sinks themselves carry nothing then. A copy of
+* one input-sink unit on vbn, drain at 0.25 V, reads what the line asks of them.
+vprobe probe_drain 0 0.25
+xprobe probe_drain xdut.vbn probe_source 0 sg13_lv_nmos w=5.35u l=2u
+xprober probe_source 0 0 rhigh w=2u l=27.1u
+
 .control
 set num_threads=1
-save v(inp) v(inn) v(pd) v(vdd) v(vsup) i(vlp) i(vln) i(vsup) v(xdut.vbn) v(xdut.ready)
+save v(inp) v(inn) v(pd) v(vdd) v(vsup) i(vlp) i(vln) i(vsup) v(xdut.vbn) v(xdut.ready) i(vprobe)
 tran 5n 12u 0 20n
 
 * POWER-DOWN CURRENT
@@ -48,6 +55,10 @@ meas tran peak_across max across from=5u to=12u
 echo "peak_across_v = $&peak_across"
 meas tran vbn_final avg v(xdut.vbn) from=11u to=12u
 echo "vbn_v = $&vbn_final"
+meas tran sink_ready find i(vprobe) at=t_ready
+meas tran sink_final avg i(vprobe) from=11u to=12u
+let sink_at_ready = 100 * sink_ready / sink_final
+echo "sink_at_ready_pct = $&sink_at_ready"
 
 * ACTIVE POWER
 let supply_power = -i(vsup) * v(vsup)

@@ -46,15 +46,26 @@ xm2r vcg vcg shift vdd sg13_lv_pmos w=4u l=0.5u       ; M2 replica at 1 uA
 xcsink vcg zp vss vss sg13_lv_nmos w=0.5u l=3.5u      ; copy of xmaz
 
 * BIAS LINES
-xnfeed vbn pgate vdd vdd sg13_lv_pmos w=1.9u l=1u     ; mirror cell trimmed for the higher Vds
+* Every device on vbn sits on rhigh units of one shape, one unit for each transistor unit in its
+* stack, so each drops about 0.1 V at its own current. A device added on vbn must get the same,
+* because in weak inversion 0.1 V of source drop is a factor of about 12 in current.
+xnfeed vbn pgate vdd vdd sg13_lv_pmos w=1.91u l=1u    ; mirror cell trimmed for the higher Vds
 xnd1 vbn vbn ndiode1 vss sg13_lv_nmos w=5u l=2u       ; four units in series at 1.25 uA
 xnd2 ndiode1 vbn ndiode2 vss sg13_lv_nmos w=5u l=2u   ; unit
 xnd3 ndiode2 vbn ndiode3 vss sg13_lv_nmos w=5u l=2u   ; unit
-xnd4 ndiode3 vbn vss vss sg13_lv_nmos w=5u l=2u       ; unit
-xpf1 vbp vbn pfeed1 vss sg13_lv_nmos w=4.85u l=2u    ; unit trimmed for the higher Vds
-xpf2 pfeed1 vbn pfeed2 vss sg13_lv_nmos w=4.85u l=2u ; unit trimmed for the higher Vds
-xpf3 pfeed2 vbn pfeed3 vss sg13_lv_nmos w=4.85u l=2u ; unit trimmed for the higher Vds
-xpf4 pfeed3 vbn vss vss sg13_lv_nmos w=4.85u l=2u    ; unit trimmed for the higher Vds
+xnd4 ndiode3 vbn ndiode4 vss sg13_lv_nmos w=5u l=2u   ; unit
+xrnd1 ndiode4 ndres1 vss rhigh w=2u l=29u             ; four units, 0.1 V at 1.25 uA, 56 um2 each
+xrnd2 ndres1 ndres2 vss rhigh w=2u l=29u              ; degeneration unit
+xrnd3 ndres2 ndres3 vss rhigh w=2u l=29u              ; degeneration unit
+xrnd4 ndres3 vss vss rhigh w=2u l=29u                 ; degeneration unit
+xpf1 vbp vbn pfeed1 vss sg13_lv_nmos w=4.91u l=2u    ; unit trimmed for the higher Vds
+xpf2 pfeed1 vbn pfeed2 vss sg13_lv_nmos w=4.91u l=2u ; unit trimmed for the higher Vds
+xpf3 pfeed2 vbn pfeed3 vss sg13_lv_nmos w=4.91u l=2u ; unit trimmed for the higher Vds
+xpf4 pfeed3 vbn pfeed4 vss sg13_lv_nmos w=4.91u l=2u ; unit trimmed for the higher Vds
+xrpf1 pfeed4 pfres1 vss rhigh w=2u l=28.6u             ; degeneration unit trimmed with xpf
+xrpf2 pfres1 pfres2 vss rhigh w=2u l=28.6u             ; degeneration unit trimmed with xpf
+xrpf3 pfres2 pfres3 vss rhigh w=2u l=28.6u             ; degeneration unit trimmed with xpf
+xrpf4 pfres3 vss vss rhigh w=2u l=28.6u             ; degeneration unit trimmed with xpf
 xpd1 pdiode1 vbp vdd vdd sg13_lv_pmos w=10u l=2u      ; four units in series at 1.25 uA
 xpd2 pdiode2 vbp pdiode1 vdd sg13_lv_pmos w=10u l=2u  ; unit
 xpd3 pdiode3 vbp pdiode2 vdd sg13_lv_pmos w=10u l=2u  ; unit
@@ -87,16 +98,24 @@ xcboostsw vcg precharge cboost vss sg13_lv_nmos w=1u l=0.13u ; switch, takes the
 xcboostoff cboost park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks the boost off
 
 * READY DETECT
-* Eight units in series carry 0.625 uA when vbn has settled; the reference branch carries
-* 90 % of that, so sense falls once the replica sink reaches 90 %.
+* Eight degenerated units in series carry 0.625 uA when vbn has settled. The reference branch
+* carries 90 % of that, so sense falls once the replica sink reaches 90 %.
 xrep1 sense vbn rep1 vss sg13_lv_nmos w=5u l=2u        ; unit
-xrep2 rep1 vbn rep2 vss sg13_lv_nmos w=5u l=2u         ; unit
-xrep3 rep2 vbn rep3 vss sg13_lv_nmos w=5u l=2u         ; unit
-xrep4 rep3 vbn rep4 vss sg13_lv_nmos w=5u l=2u         ; unit
-xrep5 rep4 vbn rep5 vss sg13_lv_nmos w=5u l=2u         ; unit
-xrep6 rep5 vbn rep6 vss sg13_lv_nmos w=5u l=2u         ; unit
-xrep7 rep6 vbn rep7 vss sg13_lv_nmos w=5u l=2u         ; unit
-xrep8 rep7 vbn vss vss sg13_lv_nmos w=5u l=2u          ; unit
+xrep2 rep1 vbn rep2 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep3 rep2 vbn rep3 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep4 rep3 vbn rep4 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep5 rep4 vbn rep5 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep6 rep5 vbn rep6 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep7 rep6 vbn rep7 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrep8 rep7 vbn rep8 vss sg13_lv_nmos w=5u l=2u        ; unit
+xrrep1 rep8 repres1 vss rhigh w=2u l=29u             ; eight degeneration units, 0.1 V at 0.625 uA
+xrrep2 repres1 repres2 vss rhigh w=2u l=29u             ; degeneration unit
+xrrep3 repres2 repres3 vss rhigh w=2u l=29u             ; degeneration unit
+xrrep4 repres3 repres4 vss rhigh w=2u l=29u             ; degeneration unit
+xrrep5 repres4 repres5 vss rhigh w=2u l=29u             ; degeneration unit
+xrrep6 repres5 repres6 vss rhigh w=2u l=29u             ; degeneration unit
+xrrep7 repres6 repres7 vss rhigh w=2u l=29u             ; degeneration unit
+xrrep8 repres7 vss vss rhigh w=2u l=29u                ; degeneration unit
 xsref1 sref pgate vdd vdd sg13_lv_pmos w=1.8u l=1u     ; 0.9 of a mirror cell
 xsref2 sense pgate sref vdd sg13_lv_pmos w=1.8u l=1u  ; in series, halves it
 xsenseup sense alive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds sense high until the reference runs

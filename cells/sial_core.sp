@@ -20,31 +20,65 @@ xm2n sn vcg xn vdd sg13_lv_pmos w=4u l=0.5u ; vcg replica size
 
 * SHUNT NODE SINKS
 * Two series pairs of vbn units give about 5 uA with half the output conductance of one unit,
-* which keeps the shunt loop gain above 100.
+* which keeps the shunt loop gain above 100. Each pair sits on two degeneration units, so it has
+* the same source drop at its own current as every other device on vbn.
 xksp1 sp vbn ksp1 vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xksp2 ksp1 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksp2 ksp1 vbn ksp2 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xrsp1 ksp2 ksp2r vss rhigh w=2u l=29u ; degeneration unit
+xrsp2 ksp2r vss vss rhigh w=2u l=29u ; degeneration unit
 xksp3 sp vbn ksp3 vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xksp4 ksp3 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksp4 ksp3 vbn ksp4 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xrsp3 ksp4 ksp4r vss rhigh w=2u l=29u ; degeneration unit
+xrsp4 ksp4r vss vss rhigh w=2u l=29u ; degeneration unit
 xksn1 sn vbn ksn1 vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xksn2 ksn1 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksn2 ksn1 vbn ksn2 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xrsn1 ksn2 ksn2r vss rhigh w=2u l=29u ; degeneration unit
+xrsn2 ksn2r vss vss rhigh w=2u l=29u ; degeneration unit
 xksn3 sn vbn ksn3 vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xksn4 ksn3 vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xksn4 ksn3 vbn ksn4 vss sg13_lv_nmos w=5u l=2u ; vbn unit
+xrsn3 ksn4 ksn4r vss rhigh w=2u l=29u ; degeneration unit
+xrsn4 ksn4r vss vss rhigh w=2u l=29u ; degeneration unit
 
 * INPUT NODE SINKS
-xkip1 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkip2 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkip3 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkip4 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkip5 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkip6 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkip7 inp vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin1 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin2 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin3 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin4 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin5 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin6 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
-xkin7 inn vbn vss vss sg13_lv_nmos w=5u l=2u ; vbn unit
+* Nine degenerated vbn units carry M1 and M3, 47 uA a side. The 0.1 V across each rhigh source
+* resistor divides the weak-inversion Vt mismatch by about 4. The resistor area is set by the kit's
+* rhigh mismatch: a pair of these sinks gave 111 nA a side (1 sigma, 30 samples).
+xkip1 inp vbn kip1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip1 kip1 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip2 inp vbn kip2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip2 kip2 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip3 inp vbn kip3 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip3 kip3 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip4 inp vbn kip4 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip4 kip4 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip5 inp vbn kip5 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip5 kip5 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip6 inp vbn kip6 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip6 kip6 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip7 inp vbn kip7 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip7 kip7 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip8 inp vbn kip8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip8 kip8 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip9 inp vbn kip9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrip9 kip9 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin1 inn vbn kin1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin1 kin1 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin2 inn vbn kin2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin2 kin2 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin3 inn vbn kin3 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin3 kin3 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin4 inn vbn kin4 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin4 kin4 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin5 inn vbn kin5 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin5 kin5 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin6 inn vbn kin6 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin6 kin6 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin7 inn vbn kin7 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin7 kin7 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin8 inn vbn kin8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin8 kin8 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin9 inn vbn kin9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xrin9 kin9 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 
 * INPUT CLAMPS
 * In this kit the off-leakage falls with shorter channels, so the switches on the

@@ -64,7 +64,7 @@ def test_garbled_offset_is_refused(offset_na):
 
 def test_record_is_read():
     found = sial_trim.parse((CASES / "trim_good.txt").read_text())
-    assert found == {"offset_na": 312.5, "supply_ua": 166.1}
+    assert found == {"offset_na": 312.5, "supply_ua": 211.9}
     assert sial_trim.pick_code(**found).code == -6
 
 
@@ -94,7 +94,7 @@ def test_command_line():
     bad = subprocess.run([sys.executable, script, CASES / "trim_garbled.txt"], capture_output=True, text=True)
     assert bad.returncode != 0
     assert "unreadable" in bad.stderr
-    clipped = subprocess.run([sys.executable, script, "-"], input="offset_na = 2000\nsupply_ua = 168\n", capture_output=True, text=True)
+    clipped = subprocess.run([sys.executable, script, "-"], input="offset_na = 2000\nsupply_ua = 214\n", capture_output=True, text=True)
     assert clipped.returncode == 0
     assert "code = -16" in clipped.stdout
     assert "clipped" in clipped.stderr

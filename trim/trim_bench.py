@@ -16,7 +16,12 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted du
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I)
 
 # a second op in one circuit can land in a dead state, so every operating point comes from powering up
-POWER_UP = "optran 1 0 0 10n 8u 4u"
+POWER_UP = "optran 1 0 0 {step}n 8u 4u"
+
+# Some mismatch samples at ff devices and bcs passives stop the 10 ns power-up on 'timestep too small'
+# while a plain supply-ramp transient and a 5 ns power-up of the same sample run through. The finer step
+# is tried only after such a failure, and the step used is printed.
+POWER_UP_STEPS_NS = (10, 5)
 
 
 class Session:
@@ -63,9 +68,20 @@ class Session:
         raise RuntimeError(f"ngspice gave no value for {expression}")
 
 
+def power_up(session):
+    for step in POWER_UP_STEPS_NS:
+        session.run(POWER_UP.format(step=step))
+        try:
+            session.run("op")
+            return step
+        except RuntimeError:
+            if step == POWER_UP_STEPS_NS[-1]:
+                raise
+            session.run("reset")
+
+
 def measure(session):
-    session.run(POWER_UP)
-    session.run("op")
+    step = power_up(session)
     session.run("let offset_value = (i(vlp) - i(vln)) * 1e9")
     session.run("let supply_value = -i(vsup) * 1e6")
     session.run("let across_value = abs(v(xdut.xbias.rp) - v(xdut.xbias.rn))")
@@ -75,6 +91,7 @@ def measure(session):
         "across_v": session.value("across_value"),
         "reference_ohm": session.value("v(sheet) * v(squares)"),
         "vinp_v": session.value("v(inp)"),
+        "step_ns": step,
     }
 
 
@@ -117,6 +134,7 @@ def main():
     print(f"predicted_na = {choice.predicted_na:.3f}")
     print(f"offset_trimmed_na = {after['offset_na']:.3f}")
     print(f"offset_na = {abs(after['offset_na']):.3f}")
+    print(f"power_up_step_ns = {min(before['step_ns'], after['step_ns'])}")
     return 0
 
 
