@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings clean
+.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process clean
 
 all: test
 
@@ -41,6 +41,16 @@ signoff:
 # OUTSIDE CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+
+# Trim with ff devices and bcs passives, then ss and wcs, 27 C and 1.2 V, 30 samples each; both run
+# even when the first fails.
+trim-process:
+	status=0; \
+	for corner in ff_bcs_trim ss_wcs_trim; do \
+		signoff sim crossings/trim_process.toml trim --corner $$corner --samples 30 -j 2 --out build/trim_process_$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec
