@@ -1,6 +1,6 @@
 * sial_mirror alone: differential output current over differential M3 current, outputs held at 0.6 V
 .include ../cells/sial_mirror.sp
-.param split=0 shunt=20u
+.param split=0 shunt=32u
 
 vsup vdd 0 {vdd}
 vop outp 0 0.6
