@@ -26,7 +26,7 @@ xprober probe_source 0 0 rhigh w=2u l=27.1u
 .control
 set num_threads=1
 save v(inp) v(inn) v(pd) v(vdd) v(vsup) i(vlp) i(vln) i(vsup) v(xdut.vbn) v(xdut.ready) i(vprobe)
-tran 5n 12u 0 20n
+tran 5n 35u 0 20n
 
 * POWER-DOWN CURRENT
 meas tran idd_pd avg i(vsup) from=3u to=5u
@@ -36,14 +36,26 @@ echo "ipd_ua = $&ipd"
 * SETTLING FROM THE PD EDGE
 let pd_share = v(pd) / v(vdd)
 meas tran t_pd when pd_share = 0.5 fall=1
-meas tran final avg i(vlp) from=11u to=12u
-meas tran final_n avg i(vln) from=11u to=12u
+* The target is taken over 33 to 35 us, so a slow tail cannot pass as settled; the drift compares it
+* with the output over 11 to 12 us.
+meas tran final avg i(vlp) from=33u to=35u
+meas tran final_n avg i(vln) from=33u to=35u
+meas tran early avg i(vlp) from=11u to=12u
+meas tran early_n avg i(vln) from=11u to=12u
 let iout = i(vlp) - i(vln)
 let target = final - final_n
+let drift = 100 * abs((early - early_n) - target) / abs(target)
+echo "drift_pct = $&drift"
 let error = abs(iout - target) / abs(target)
 meas tran t_settled when error = 0.01 cross=last
 let wake = (t_settled - t_pd) * 1e6
 echo "wake_us = $&wake"
+let iout_abs = abs(iout)
+meas tran peak_out max iout_abs from=5u to=12u
+let peak_ua = peak_out * 1e6
+let peak_ratio = peak_out / abs(target)
+echo "wake_peak_ua = $&peak_ua"
+echo "wake_peak_ratio = $&peak_ratio"
 
 * CLAMP AND BIAS DURING WAKE-UP
 let ready_share = v(xdut.ready) / v(vdd)

@@ -10,8 +10,8 @@ STEP_NA = 50.0
 CODE_MIN = -16
 CODE_MAX = 15
 
-# supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt)
-NOMINAL_SUPPLY_UA = 214.2
+# supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
+NOMINAL_SUPPLY_UA = 224.7
 
 # outside this band the bias has not started or the die is broken, and no code is trusted
 SCALE_MIN = 0.5
