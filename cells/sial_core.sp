@@ -121,7 +121,4 @@ xpdxn xn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum load on the fold nod
 xpdip inp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum length for the lowest off-leakage
 xpdin inn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum length for the lowest off-leakage
 
-* WIRE LOADS
-xcwip inp vss cparasitic c=40f
-xcwin inn vss cparasitic c=40f
 .ends sial_core

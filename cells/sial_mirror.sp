@@ -29,9 +29,4 @@ xon outn dn vss vss sg13_lv_nmos w=11u l=11u ; copy of xdn
 xpddp dp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 xpddn dn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
-* WIRE LOADS
-xcwsp sp vss cparasitic c=30f
-xcwsn sn vss cparasitic c=30f
-xcwop outp vss cparasitic c=60f
-xcwon outn vss cparasitic c=60f
 .ends sial_mirror

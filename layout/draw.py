@@ -25,6 +25,8 @@ GROUPS = {
         ("nmos", "matched", ["xm1p", "xm1n"]),
         ("nmos", "matched", ["xksp*", "xksn*"]),
         ("nmos", "matched", ["xkip*", "xkin*"]),
+        ("rhigh", "matched", ["xrip*", "xrin*"]),
+        ("rhigh", "matched", ["xrsp*", "xrsn*"]),
         ("nmos", "loose", ["xclp", "xcln", "xcld", "xclgp", "xclgn", "xpdxp", "xpdxn", "xpdip", "xpdin"]),
     ],
 }
@@ -32,6 +34,7 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 
 # PITCHES, IN NM
 FINGER_GAP = 300
+RESISTOR_GAP = 600
 TIE_GAP = 600
 TIE_EVERY = 25 * UM
 TRACK_PITCH = 600
@@ -214,7 +217,7 @@ def draw_row(drawer, devices, kind, order, y0):
             terminals.append(("up", nets[2], right_strip, y0 + finger_height - 150))
             draw_gate_head(drawer, gate, length, y0)
             terminals.append(("down_gate", nets[1], gate, y0 - HEAD_DROP))
-        x = origin_x + box.right + FINGER_GAP
+        x = origin_x + box.right + (RESISTOR_GAP if kind == "rhigh" else FINGER_GAP)
     if kind != "rhigh":
         x = draw_tie(drawer, kind, x + TIE_GAP - FINGER_GAP, y0, height, terminals)
     return terminals, height, x
@@ -292,9 +295,9 @@ def draw(cell_name):
     for tracks, terminals in channels:
         for net, track_y in tracks.items():
             xs = [tx for _, tnet, tx, _ in terminals if tnet == net]
-            if not xs and net not in ports:
+            if not xs:
                 continue
-            left = min(xs) if xs else column[net]
+            left = min(xs)
             drawer.box((30, 0), left - 150, track_y - TRACK_WIDTH // 2, column[net] + 150, track_y + TRACK_WIDTH // 2)
             drawer.via("Metal3", "Metal4", column[net], track_y)
             low, high = reach.get(net, (track_y, track_y))
