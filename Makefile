@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff clean
+.PHONY: all ctrl check-ctrl test func sim signoff bias-range clean
 
 all: test
 
@@ -27,6 +27,10 @@ sim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# BIAS RANGE OVER THE CROSSINGS, OUTSIDE CI
+bias-range:
+	$(PYTHON) scripts/bias_range.py
 
 clean:
 	rm -rf build spec
