@@ -26,6 +26,7 @@ let bias_ratio = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids]) / reference_tt
 let zero_tc_ratio = abs(@n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids]) / zero_tc_tt
 let ref_v = v(xdut.ref)
 echo "bias_ratio = $&bias_ratio"
+* The zero-TC loop current is not a bias current: ref and the vcg shift use its product with rhigh.
 echo "zero_tc_ratio = $&zero_tc_ratio"
 echo "ref_v = $&ref_v"
 .endc

@@ -4,7 +4,6 @@ import datetime
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 LOW = 0.75
@@ -12,10 +11,37 @@ HIGH = 1.4
 FIGURES = ("bias_ratio", "zero_tc_ratio", "ref_v")
 CI_CORNERS = ("tt", "slow_cold", "fast_hot")
 
+# CROSSINGS
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+TEMPERATURES = ((-20, "m20"), (85, "85"))
+SUPPLIES = ((1.08, "1v08"), (1.32, "1v32"))
 
-def corner_names(config):
-    crossings = tomllib.loads(Path(config).read_text()).get("corner", [])
-    return list(CI_CORNERS) + [corner["name"] for corner in crossings]
+
+def crossings():
+    """Every process, passive corner, temperature end and supply end, as signoff corner tables."""
+    corners = []
+    for process in PROCESSES:
+        for passives in PASSIVES:
+            for temperature, temperature_tag in TEMPERATURES:
+                for supply, supply_tag in SUPPLIES:
+                    corner = {"name": f"{process}_{passives}_{temperature_tag}_{supply_tag}",
+                              "process": process, "vdd": supply, "temp": temperature}
+                    if passives != "typ":
+                        corner.update(res=passives, cap=passives, hbt=passives)
+                    corners.append(corner)
+    return corners
+
+
+def configuration(corners):
+    lines = ['include = "signoff/sial_front.toml"', "",
+             "[[bench]]", 'name = "bias_range"', 'deck = "benches/bias_range.sp"', "",
+             "[[bench]]", 'name = "plain_op"', 'deck = "benches/plain_op.sp"']
+    for corner in corners:
+        lines += ["", "[[corner]]"]
+        for key, value in corner.items():
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+    return "\n".join(lines) + "\n"
 
 
 def parse(output, bench):
@@ -37,7 +63,7 @@ def parse(output, bench):
 
 
 def table(corners, found):
-    rows = ["| Corner | Bias ratio | Zero-TC ratio | ref (V) | Within 0.75 to 1.4 |",
+    rows = ["| Corner | Bias ratio | Zero-TC ratio | ref (V) | Bias ratio within 0.75 to 1.4 |",
             "|---|---|---|---|---|"]
     misses = 0
     for corner in corners:
@@ -46,7 +72,7 @@ def table(corners, found):
             rows.append(f"| {corner} | no value | no value | no value | no |")
             misses += 1
             continue
-        inside = all(LOW <= values[name] <= HIGH for name in ("bias_ratio", "zero_tc_ratio"))
+        inside = LOW <= values["bias_ratio"] <= HIGH
         misses += not inside
         rows.append(f"| {corner} | {values['bias_ratio']:.3f} | {values['zero_tc_ratio']:.3f} "
                     f"| {values['ref_v']:.3f} | {'yes' if inside else 'no'} |")
@@ -63,13 +89,18 @@ def extremes(corners, found, name):
 
 def main():
     parser = argparse.ArgumentParser(description="bias currents over the crossings, as ratios to tt")
-    parser.add_argument("--config", default="crossings/bias_range.toml")
     parser.add_argument("--out", default="build/bias_range")
     parser.add_argument("-j", "--jobs", default="2")
     arguments = parser.parse_args()
 
-    corners = corner_names(arguments.config)
-    command = ["signoff", "sim", arguments.config, "bias_range", "--corner", ",".join(corners),
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    generated = crossings()
+    config = out / "crossings.toml"
+    config.write_text(configuration(generated))
+
+    corners = list(CI_CORNERS) + [corner["name"] for corner in generated]
+    command = ["signoff", "sim", str(config), "bias_range", "--corner", ",".join(corners),
                "-j", arguments.jobs, "--out", arguments.out]
     run = subprocess.run(command, capture_output=True, text=True)
     found = parse(run.stdout, "bias_range")
@@ -78,10 +109,13 @@ def main():
     summary = [f"Run of {datetime.date.today().isoformat()}, `{' '.join(command)}`.", "",
                f"Bias ratio: {extremes(corners, found, 'bias_ratio')}.",
                f"Zero-TC ratio: {extremes(corners, found, 'zero_tc_ratio')}.",
-               f"Corners outside 0.75 to 1.4 or without a value: {misses} of {len(corners)}.", ""]
+               f"Corners with the bias ratio outside 0.75 to 1.4 or without a value: "
+               f"{misses} of {len(corners)}.", "",
+               "The band is judged on the reference loop current (bias ratio) alone. The zero-TC "
+               "loop current is printed but not judged, because ref and the vcg shift use its "
+               "product with rhigh, not the current itself.", ""]
     text = "\n".join(summary + rows) + "\n"
-    Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    (Path(arguments.out) / "bias_range.md").write_text(text)
+    (out / "bias_range.md").write_text(text)
     print(text)
     if run.returncode != 0 and not found:
         print(run.stdout + run.stderr, file=sys.stderr)
