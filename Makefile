@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process clean
+.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process bias-range clean
 
 all: test
 
@@ -42,7 +42,6 @@ signoff:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-
 # Trim with ff devices and bcs passives, then ss and wcs, 27 C and 1.2 V, 30 samples each; both run
 # even when the first fails.
 trim-process:
@@ -51,6 +50,9 @@ trim-process:
 		signoff sim crossings/trim_process.toml trim --corner $$corner --samples 30 -j 2 --out build/trim_process_$$corner || status=1; \
 	done; \
 	exit $$status
+
+bias-range:
+	$(PYTHON) scripts/bias_range.py
 
 clean:
 	rm -rf build spec
