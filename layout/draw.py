@@ -37,10 +37,10 @@ FINGER_GAP = 300
 RESISTOR_GAP = 600
 TIE_GAP = 600
 TIE_EVERY = 25 * UM
-TRACK_PITCH = 600
+TRACK_PITCH = 800
 TRACK_WIDTH = 200
 WIRE_WIDTH = 200
-COLUMN_PITCH = 600
+COLUMN_PITCH = 1000
 HEAD_DROP = 550
 
 
@@ -243,6 +243,13 @@ def draw_tie(drawer, kind, x, y0, height, terminals):
     return origin_x + box.right
 
 
+def channel_order(nets):
+    # the two sides' nets are kept apart by the rails and shared nets, against differential coupling
+    def side(net):
+        return 0 if net.endswith("n") and net[:-1] + "p" in nets else 2 if net.endswith("p") and net[:-1] + "n" in nets else 1
+    return sorted(nets, key=lambda net: (side(net), net))
+
+
 def draw(cell_name):
     ports, devices = read_devices(cell_name)
     drawer = Drawer(cell_name)
@@ -258,7 +265,7 @@ def draw(cell_name):
     right = 0
     wells = []
     for kind, names, order in rows:
-        gate_nets = sorted({devices[name]["s" if kind == "rhigh" else "g"] for name in names} | {RAIL.get(kind, "vss")})
+        gate_nets = channel_order({devices[name]["s" if kind == "rhigh" else "g"] for name in names} | {RAIL.get(kind, "vss")})
         gate_tracks = {net: y + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
         y = y + len(gate_nets) * TRACK_PITCH + 1200
         terminals, height, row_right = draw_row(drawer, devices, kind, order, y)
@@ -266,7 +273,7 @@ def draw(cell_name):
         if kind == "pmos":
             wells.append((y, height, row_right))
         row_top = y + height + (600 if kind == "rhigh" else 0)
-        sd_nets = sorted({term[1] for term in terminals if term[0] == "up"})
+        sd_nets = channel_order({term[1] for term in terminals if term[0] == "up"})
         sd_base = row_top + 1000
         sd_tracks = {net: sd_base + index * TRACK_PITCH for index, net in enumerate(sd_nets)}
         gate_side = {term[1] for term in terminals if term[0] != "up"}
@@ -289,7 +296,7 @@ def draw(cell_name):
         drawer.box((31, 0), -400, well_y - 400, row_right + 400, well_y + height + 400)
 
     # NET COLUMNS ON METAL4, RIGHT OF THE ROWS
-    nets = sorted({net for tracks, _ in channels for net in tracks} | set(ports))
+    nets = channel_order({net for tracks, _ in channels for net in tracks} | set(ports))
     column = {net: right + 2000 + index * COLUMN_PITCH for index, net in enumerate(nets)}
     reach = {}
     for tracks, terminals in channels:
