@@ -9,20 +9,23 @@ xm3n1 inn sn vdd vdd sg13_lv_pmos w=20u l=6.25u ng=3 ; PMOS unit
 xm3n2 inn sn vdd vdd sg13_lv_pmos w=20u l=6.25u ng=3 ; PMOS unit
 
 * OUTPUT COPIES M4
-xm4p outn sp vdd vdd sg13_lv_pmos w=20.5u l=6.25u ng=3 ; PMOS unit plus 2.5 %, gain 1 with the drain at 0.6 V
-xm4n outp sn vdd vdd sg13_lv_pmos w=20.5u l=6.25u ng=3 ; PMOS unit plus 2.5 %, gain 1 with the drain at 0.6 V
+xm4p outn sp vdd vdd sg13_lv_pmos w=20.4u l=6.25u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
+xm4n outp sn vdd vdd sg13_lv_pmos w=20.4u l=6.25u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
 
 * MIRROR FEEDS M5
-xm5p dp sp vdd vdd sg13_lv_pmos w=20.5u l=6.25u ng=3 ; PMOS unit plus 2.5 %, also covers the NMOS mirror error
-xm5n dn sn vdd vdd sg13_lv_pmos w=20.5u l=6.25u ng=3 ; PMOS unit plus 2.5 %, also covers the NMOS mirror error
+xm5p dp sp vdd vdd sg13_lv_pmos w=19.6u l=6.25u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
+xm5n dn sn vdd vdd sg13_lv_pmos w=19.6u l=6.25u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
 
 * NMOS MIRRORS
-* A square device at a low Vov keeps the diode near 0.5 V. The lit and the dark side then differ
-* less in diode voltage, which sets most of the lit CMRR through the drain-voltage dependence of
-* the NMOS gm and through M5's own output conductance.
-xdp dp dp vss vss sg13_lv_nmos w=11u l=11u ; 121 um2, Vov about 0.25 V at 16 uA
+* With light the two sides run at 11 and 21 uA, and a plain mirror then loses about 0.9 % more
+* small-signal gain on the lit side (diode at its own Vgs, copy at 0.6 V). A small resistor under
+* each diode alone raises the gain by gm R, more on the lit side, which cancels that difference.
+* It drops only about 3 mV, so M5 keeps its headroom.
+xdp dp dp sdp vss sg13_lv_nmos w=11u l=11u ; 121 um2, Vov about 0.25 V at 16 uA
+xrdp sdp vss vss rhigh w=20u l=2.4u ; about 170 ohm, gm R near 0.023 at 16 uA
 xop outp dp vss vss sg13_lv_nmos w=11u l=11u ; copy of xdp
-xdn dn dn vss vss sg13_lv_nmos w=11u l=11u ; 121 um2, Vov about 0.25 V at 16 uA
+xdn dn dn sdn vss sg13_lv_nmos w=11u l=11u ; 121 um2, Vov about 0.25 V at 16 uA
+xrdn sdn vss vss rhigh w=20u l=2.4u ; matches xrdp
 xon outn dn vss vss sg13_lv_nmos w=11u l=11u ; copy of xdn
 
 * POWER-DOWN
