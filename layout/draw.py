@@ -16,6 +16,7 @@ GROUPS = {
     "sial_mirror": [
         ("pmos", "matched", ["xm3p1", "xm3n1", "xm4p", "xm5n", "xm5p", "xm4n", "xm3n2", "xm3p2"]),
         ("nmos", "matched", ["xdp", "xon", "xop", "xdn"]),
+        ("rhigh", "matched", ["xrdp", "xrdn"]),
         ("nmos", "loose", ["xpddp", "xpddn"]),
     ],
     "sial_core": [
