@@ -258,3 +258,145 @@ light. Their findings (19 to 23) and the builders' own (17, 18, 24 to 27) are be
      - minor
      - None needed: 202 uW against the 300 uW row.
      - wake bench (power_uw)
+
+Revision after the first transistor cut
+---------------------------------------
+
+The revised budgets of the architecture went to one fresh reviewer before any work was done, who worked by hand
+from the first cut's figures. The cases keep the numbers of that review. The fixes below are the ones built;
+where a case is still open, the row says so and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - tt with 10 uA of DC light, no mismatch: with M3 at 26 uA the loop term alone leaves 40.9 dB of CMRR
+       with 5 MHz mirrors, against a 46 dB aim. Degenerating M3 or the NMOS mirrors does not help.
+     - serious
+     - M3 at 32 uA. The NMOS mirrors became 11u/11u, because the lit CMRR was set mostly by their Vov
+       (6u/16u 39.5 dB, 10u/10u 44.6 dB, 20u/5u 41.0 dB, nominal). A 170 ohm rhigh under each mirror diode
+       cancels the 0.9 % gain difference between the lit and the dark side, and the row is met over 30
+       samples. The mirror pole is near 7 MHz, not the 15 MHz of the budget, and the 43 dB aim is missed
+       (listed as cmrr_aim); the rest of the error is the shunt-loop term and the two mirror poles.
+     - cmrr bench, dark and lit, 30 samples
+   * - 29
+     - Bias range: rhigh spans 0.655 to 1.391 of tt, so a PTAT-led reference leaves the band.
+     - serious
+     - Open after three attempts: the Vgs/R reference spans 0.453 (ff, wcs, 85 C, 1.08 V) to 1.699 (ss, bcs,
+       85 C, 1.32 V) of tt. The kit's rhigh sheet alone is +-25 % over passives, which leaves about +-6 %
+       for the voltage. Density trials of xma1 (w=2u to 5u), a series triode NMOS, and four variants that
+       sum a current free of rhigh (band met under optran, but a second, runaway state at sf, wcs, -20 C,
+       1.32 V) were not taken.
+     - startup bench prints bias_ratio at every corner; ``make bias-range`` over 63 combinations
+   * - 30
+     - ff, wcs, 85 C with 10 uA of light at bias 0.7: Zin 27 to 31 ohm.
+     - serious
+     - M3 at 32 uA. Open at the ff/wcs crossing while the bias range (29) is open.
+     - zin bench at the CI corners; ``make crossings``
+   * - 31
+     - Degenerated input sinks on the shared vbn line carry another current than the diode asks for.
+     - serious
+     - Every device on vbn stands on the same rhigh unit at its own current (bias diode, vbp feed, ready
+       replica, sp sinks and input sinks), so each ratio is one of like units. Raw offset sigma 225 nA,
+       worst after trim 30 nA over 30 samples at tt.
+     - trim bench (30 samples); wake bench prints sink_at_ready_pct
+   * - 32
+     - ss, bcs, -20 C, 1.08 V, bias 1.4 and 10 uA: the lit-side copy carries 27 uA and M5 leaves saturation.
+     - minor
+     - func prints every current source's Vds against the model's own vdss, M5 among them.
+     - func bench at the CI corners; ``make crossings`` (ss_bcs_cold)
+   * - 33
+     - Budgets took rhigh as +-25 %, leaving out its temperature coefficient.
+     - minor
+     - Budgets and the bias sweep use the combined spread.
+     - as 29
+
+Closing the corners
+-------------------
+
+These cases were found while the revision was built, and by one more fresh reviewer who read the changed plan
+(currents, degenerated vbn devices, the broken-out CMFB loop, the drawn cores) and worked by hand. Figures are
+from ``signoff run signoff/sial_front.toml`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - M3 at 32 uA with the first cut's density: 15 % overshoot on a 10 ns step at tt and margins of 45.6
+       and 46.7 degrees, because gm3 rose and the shunt loop crossed at 7.3 MHz. A faster NMOS mirror then
+       showed M3 itself overshooting, slewing on the 5 uA sp sink.
+     - serious
+     - M3 at W/L 3.2 (20u/6.25u), sp sink 10 uA (four degenerated pairs), M2 12u/0.5u at 10 uA, IB1 25 uA.
+     - func (overshoot_pct) and loops benches at every corner
+   * - 35
+     - The aux amplifier's CMFB loop inside the macro never reaches unity gain (at most -9 dB at tt), so it
+       has no crossing and no phase margin to print.
+     - minor
+     - None needed: a loop below unity gain at every frequency cannot oscillate. The loops bench prints its
+       peak gain, and prints a margin under pm_aux_deg if it ever crosses. The sense midpoint and the CMFB
+       gates are separate ports of sial_aux, joined at the top level, so the bench can break the loop.
+     - loops bench (cmfb_peak_loop_gain_dark_db, _lit_db)
+   * - 36
+     - Drawn sial_core with fingers at half the schematic's width: lit Zin 28.4 ohm against 16.6 ohm on the
+       schematic at tt, from the sinks' threshold shift (design failures notes, "Narrow layout fingers moved
+       the sink currents").
+     - serious
+     - Fingers keep the schematic's width.
+     - zin bench on the extracted core at every corner
+   * - 37
+     - The zero-TC loop current (ref and the vcg shift) follows 1/rhigh by design and spans 0.57 to 2.08 of tt.
+     - minor
+     - Not a bias current of the signal path: ref and the shift use its product with rhigh. The sweep judges
+       the band on the reference loop current and prints both.
+     - ``make bias-range``
+   * - 38
+     - The first no-start-up fault tied alive high, which left sense floating and ready high with a dead
+       reference; the clamps released and the enable-edge run stopped on 'timestep too small' at inp, a crash
+       rather than a failed row.
+     - minor
+     - The fault now removes the kick follower only. ready depends on alive to stay low with a dead
+       reference; this is recorded, not changed.
+     - startup row under the no_startup fault (settle 10 us at slow_cold)
+   * - 39
+     - ss, bcs, 85 C, 1.08 V, bias 1.69, 10 uA (reviewer, by hand): the unlit M3 carries about 64 uA, sp falls
+       to about 0.1 V and the sp sink and the copies M4 and M5 leave saturation.
+     - serious
+     - Open while the bias range (29) is open.
+     - ``make crossings`` (ss_bcs_hot)
+   * - 40
+     - ff, wcs, 85 C, 1.08 V, bias 0.453 (reviewer, by hand): Zin about 57 ohm lit and 32 ohm dark; the sp
+       sink carries 4.5 uA, so slewing returns, and wake-up stretches to about 1.7 us.
+     - serious
+     - Open while the bias range (29) is open.
+     - ``make crossings`` (ff_wcs_hot)
+   * - 41
+     - The ready replica's drains sit higher than the input sinks', so at the hot ss/bcs end it can report
+       90 % while the input sinks, at 0.25 V with 0.11 V of source drop, are at the edge of saturation
+       (reviewer, by hand).
+     - serious
+     - Open (listed as ready_replica_headroom). The fix is to hold the replica's drain at ref.
+     - wake bench prints sink_at_ready_pct (197 % at tt: vbn overshoots during precharge)
+   * - 42
+     - The trim step does not follow the supply current over process: 1.30 of tt at ff/bcs against a supply
+       of 1.16, so the worst trimmed sample at ff/bcs, 27 C, 1.2 V is 63.1 nA. The DAC's l=10u PMOS units
+       do not track the 10u/2u vbp diode.
+     - minor
+     - Open (listed as dac_step_tracking); the offset row is at tt, where the worst sample is 30 nA.
+     - ``make trim-process``
+   * - 43
+     - The supply is 224.7 uA at tt (269.6 uW), above the plan's 220 uA, because IB1 and the sp sink grew.
+     - minor
+     - None needed against the 300 uW row.
+     - wake bench (power_uw)

@@ -74,3 +74,84 @@ KLayout ends with status 0 on SystemExit
 
 A layout script stopped by ``SystemExit`` (a port with no device) wrote no GDS, and ``klayout -zz -r`` still
 returned 0. The drawing script now catches every failure, prints it and leaves through ``os._exit(1)``.
+
+Overshoot and margins with M3 at 32 uA
+--------------------------------------
+
+With M3 raised to 32 uA at the first cut's density, func read 15.2 % overshoot on the 10 ns step at tt and the
+loops bench 45.6 and 46.7 degrees, because gm3 rose and moved the shunt crossing from 6.0 to 7.3 MHz. M3 is
+now 20u/6.25u (W/L 3.2), which brings gm3 back. A faster NMOS mirror (10u/10u) then showed 14.8 % at the
+output: M3n itself overshot 17.6 %, slewing on the 5 uA sp sink. The sp sink is now 10 uA (four degenerated
+pairs), with M2 at 12u/0.5u and IB1 at 25 uA, and the overshoot is 7.6 % at tt on the schematic.
+
+Flipped-voltage-follower output mirror
+--------------------------------------
+
+A low-input-impedance NMOS mirror held M5's drain near 0.43 V, but its mirror device then sat in triode
+(0.44 V against a Vdsat of 0.50 V), and func gain went to 1.05 and 1.21 with the lit CMRR at 39.3 and 26.6 dB.
+With a 4:1 current span over light and corners and the kit's low-Vt NMOS there is no room for the follower
+at 1.08 V. It was dropped; the plain mirror with a diode resistor took its place.
+
+Lit CMRR, attempts
+------------------
+
+The lit CMRR (cmrr bench, 30 samples at tt) was 35.3 dB in the first cut. M3 at 32 uA with 11u/11u NMOS
+mirrors gave 40.5 dB with plain input sinks and 39.2 dB after the sinks were degenerated. A split of the
+error in a scratch copy of the bench showed a 0.9 % difference in NMOS mirror gain between the lit and the
+dark side (each diode at its own Vgs, both copies at 0.6 V). An rhigh of about 170 ohm under each diode
+cancels it, and the worst sample is 41.95 dB. A 3 um long resistor over-corrects (40.3 dB nominal), and
+8u/8u mirrors failed to power up in one sample. The 43 dB aim is still missed, set by the shunt-loop term.
+
+Trim step against the old nominal supply
+----------------------------------------
+
+After the sinks changed, the worst trimmed sample was 81.8 nA, because the trim procedure still scaled its
+step by a 168 uA nominal supply and took the step as 1.27 times too large. The nominal now comes from the
+tt trim run with no mismatch (224.7 uA for the merged design), and the worst sample is 30.0 nA.
+
+Power-up step of the trim bench
+-------------------------------
+
+At ff devices and bcs passives, sample 23 stopped on 'timestep too small' during the 10 ns power-up with the
+degenerated sinks; a supply-ramp transient and a 5 ns power-up of the same sample ran through. The trim
+bench now falls back to 5 ns only after that error and prints the step it used.
+
+Degenerated sinks and the line currents
+---------------------------------------
+
+With an rhigh unit under every vbn device, the vbp feed fell 1.9 % and the vbn diode 0.6 %, because the
+added drop changed each stack's Vds. xpf and xnfeed were re-trimmed (4.91u and 1.91u).
+
+Startup bench setup
+-------------------
+
+A plain ``.op`` inside the startup bench stopped at fast_hot and left the row with no value, so it lives in
+its own bench outside CI (plain_op). ngspice takes a transient's first point from a source's dc value, so the
+ramps started at full supply until the dc values were held at zero. ``reset`` drops the save list, so the
+device currents read zero in the second case until the save was repeated after each reset.
+
+Bias range, three attempts
+--------------------------
+
+The Vgs/R reference spans 0.453 to 1.699 of tt over every process, passives and temperature end at 1.08 and
+1.32 V (``make bias-range``), against the 0.75 to 1.4 aim. Attempt 1 changed the density of xma1 (w=2u to
+5u with xr1 resized): at best 0.49 to 1.74, and some sizes left the reference dead at a crossing. Attempt 2
+put a triode NMOS in series with xr1: dead states and the wrong tt current. Attempt 3 summed a current free
+of rhigh from a second loop with a triode NMOS as its resistor, in four variants: the band was met under
+optran (0.756 to 1.394 at best), but a supply ramp found a second, runaway state near 28 uA at sf, wcs,
+-20 C, 1.32 V, and feeding the triode gate from the summed current ran away even at tt. None was taken.
+
+No-start-up fault that crashed
+------------------------------
+
+The first no-start-up patch tied alive high, which also removed the only pull on sense. With the reference
+dead, sense floated near 0.38 V and ready was high, the clamps released the inputs with no DC path, and the
+run stopped at inp, which signoff counts as no catch. The patch now removes only the kick follower.
+
+Wire coupling in the drawn core
+-------------------------------
+
+The first extracted core took the aux margin at slow_cold from 55 to 46 degrees (loops bench). gp coupled
+46 fF to gn and 37 fF to inn, because their Metal4 columns ran side by side at 0.6 um pitch over the whole
+block; removing the gp and gn capacitors alone restored 54 degrees. The drawing now keeps each side's nets
+apart by the shared nets in every channel and column, at a wider pitch, and the margin is 49 degrees.
