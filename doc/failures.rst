@@ -155,3 +155,11 @@ The first extracted core took the aux margin at slow_cold from 55 to 46 degrees 
 46 fF to gn and 37 fF to inn, because their Metal4 columns ran side by side at 0.6 um pitch over the whole
 block; removing the gp and gn capacitors alone restored 54 degrees. The drawing now keeps each side's nets
 apart by the shared nets in every channel and column, at a wider pitch, and the margin is 49 degrees.
+
+Power-up of the extracted blocks
+--------------------------------
+
+With sial_core and sial_mirror extracted, one cmrr sample at tt (sample 15) stopped on 'Transient op failed,
+timestep too small' in the lit power-up, and the loops bench did the same once at slow_cold. The same deck ran
+through with a 5 ns or a 20 ns power-up step, so the failure is numerical. Every deck now powers up with
+``optran 1 0 0 5n 8u 4u``; all 30 cmrr samples then run, worst 41.6 dB.
