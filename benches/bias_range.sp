@@ -20,7 +20,7 @@ set num_threads=1
 let reference_tt = 1.251e-6
 let zero_tc_tt = 1.010e-6
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(xdut.ref)
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 op
 let bias_ratio = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids]) / reference_tt
 let zero_tc_ratio = abs(@n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids]) / zero_tc_tt

@@ -24,13 +24,13 @@ save i(vlp) i(vln)
 * the bias start-up and ready flag act as on silicon; a second op in one circuit lands in a dead state.
 
 * DARK
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let dm_dark = mag(i(vlp) - i(vln)) / 2
 alterparam dm=0
 alterparam cm=1
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let cmrr_dark = 20 * log10(ac1.dm_dark / mag(i(vlp) - i(vln)))
 echo "cmrr_db = $&cmrr_dark"
@@ -39,13 +39,13 @@ echo "cmrr_dark_db = $&cmrr_dark"
 * 10 UA OF PHOTOCURRENT
 alterparam light=10u
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let cm_lit = mag(i(vlp) - i(vln))
 alterparam dm=1
 alterparam cm=0
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let cmrr_lit = 20 * log10(mag(i(vlp) - i(vln)) / 2 / ac3.cm_lit)
 echo "cmrr_db = $&cmrr_lit"

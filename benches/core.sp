@@ -21,13 +21,13 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 .control
 set num_threads=1
 save v(inp) v(inn)
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 op
 let level = (v(inp) + v(inn)) / 2
 echo "input_level_v = $&level"
 alterparam light=10u
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 op
 let level = (v(inp) + v(inn)) / 2
 echo "input_level_v = $&level"

@@ -22,7 +22,7 @@ set num_threads=1
 save i(vlp) i(vln)
 
 * DARK
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac dec 40 10k 100meg
 let response = mag(i(vlp) - i(vln)) / 2
 meas ac low find response at=10k
@@ -38,7 +38,7 @@ echo "gain_10k = $&low"
 * 10 UA OF PHOTOCURRENT
 alterparam light=10u
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac dec 40 10k 100meg
 let response = mag(i(vlp) - i(vln)) / 2
 meas ac low_lit find response at=10k

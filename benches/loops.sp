@@ -63,14 +63,14 @@ foreach lightlevel 0 10u
     * AUX LOOP, BROKEN AT GP AND GN
     alterparam aux_v=1
     reset
-    optran 1 0 0 5n 8u 4u
+    optran 1 0 0 10n 8u 4u
     ac dec 40 10k 1g
     let tv = -(v(gpa) + sgn * v(gna)) / (v(gp) + sgn * v(gn))
     set vplot = $curplot
     alterparam aux_v=0
     alterparam aux_i=1
     reset
-    optran 1 0 0 5n 8u 4u
+    optran 1 0 0 10n 8u 4u
     ac dec 40 10k 1g
     let returned = (i(vinjgp) + sgn * i(vinjgn)) / 2
     let ti = returned / (1 - returned)
@@ -91,14 +91,14 @@ foreach lightlevel 0 10u
     * SHUNT LOOP, BROKEN AT SP AND SN
     alterparam shunt_v=1
     reset
-    optran 1 0 0 5n 8u 4u
+    optran 1 0 0 10n 8u 4u
     ac dec 40 10k 1g
     let tv = -(v(spc) + sgn * v(snc)) / (v(sp) + sgn * v(sn))
     set vplot = $curplot
     alterparam shunt_v=0
     alterparam shunt_i=1
     reset
-    optran 1 0 0 5n 8u 4u
+    optran 1 0 0 10n 8u 4u
     ac dec 40 10k 1g
     let returned = (i(vinjsp) + sgn * i(vinjsn)) / 2
     let ti = returned / (1 - returned)
@@ -120,14 +120,14 @@ foreach lightlevel 0 10u
   * AUX AMPLIFIER CMFB LOOP, BROKEN BETWEEN CMS AND CMG
   alterparam cmfb_v=1
   reset
-  optran 1 0 0 5n 8u 4u
+  optran 1 0 0 10n 8u 4u
   ac dec 40 10k 1g
   let tv = -v(cms) / v(cmg)
   set vplot = $curplot
   alterparam cmfb_v=0
   alterparam cmfb_i=1
   reset
-  optran 1 0 0 5n 8u 4u
+  optran 1 0 0 10n 8u 4u
   ac dec 40 10k 1g
   let returned = i(vinjcm)
   let ti = returned / (1 - returned)

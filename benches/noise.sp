@@ -21,7 +21,7 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 set num_threads=1
 
 * the operating point comes from powering up, so the bias start-up and ready flag act as on silicon
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 noise v(sense) iph lin 1 100k 100k
 setplot noise1
 let in_pa_value = inoise_spectrum * 1e12

@@ -16,7 +16,7 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 set num_threads=1
 
 * the operating point comes from powering up, so the bias start-up and ready flag act as on silicon
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 save i(vlp) i(vln)
 ac lin 1 1meg 1meg
 let ripple = mag(i(vlp) - i(vln)) * 1e9

@@ -112,7 +112,7 @@ alterparam pd_high=0
 alterparam powered=1
 reset
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids]
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 op
 let reference_optran_ua = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids]) * 1e6
 echo "reference_optran_ua = $&reference_optran_ua"

@@ -24,7 +24,7 @@ save v(inp) v(inn)
 * the bias start-up and ready flag act as on silicon; a second op in one circuit lands in a dead state.
 
 * DARK
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let zin_value = mag(v(inp))
 echo "zin_ohm = $&zin_value"
@@ -32,7 +32,7 @@ echo "zin_inp_dark_ohm = $&zin_value"
 alterparam test_p=0
 alterparam test_n=1
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let zin_value = mag(v(inn))
 echo "zin_ohm = $&zin_value"
@@ -43,7 +43,7 @@ alterparam light=10u
 alterparam test_p=1
 alterparam test_n=0
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let zin_value = mag(v(inp))
 echo "zin_ohm = $&zin_value"
@@ -51,7 +51,7 @@ echo "zin_inp_lit_ohm = $&zin_value"
 alterparam test_p=0
 alterparam test_n=1
 reset
-optran 1 0 0 5n 8u 4u
+optran 1 0 0 10n 8u 4u
 ac lin 1 100k 100k
 let zin_value = mag(v(inn))
 echo "zin_ohm = $&zin_value"
