@@ -160,6 +160,8 @@ Power-up of the extracted blocks
 --------------------------------
 
 With sial_core and sial_mirror extracted, one cmrr sample at tt (sample 15) stopped on 'Transient op failed,
-timestep too small' in the lit power-up, and the loops bench did the same once at slow_cold. The same deck ran
-through with a 5 ns or a 20 ns power-up step, so the failure is numerical. Every deck now powers up with
-``optran 1 0 0 5n 8u 4u``; all 30 cmrr samples then run, worst 41.6 dB.
+timestep too small' in the lit power-up, and the loops bench did the same once at slow_cold. A 5 ns power-up
+step cured that sample but broke the zin and gain benches at slow_cold in the CI run of 2026-12-24, so the
+step size only moved the failure. Every simulation now runs with ngspice's ``rshunt=1e12``, a 1 Tohm path
+from each node to ground, and each of those cases runs through at 10 ns and at 5 ns with its figures
+unchanged to the fourth digit (zin at slow_cold 13.6504 against 13.6502 ohm). The power-up step is 10 ns.

@@ -80,17 +80,41 @@ the nominal bias, and its step follows the die's bias current.
 
 | Cell | File | Contents |
 |---|---|---|
-| sial_core | cells/sial_core.sp | M1 common-gate inputs, IB1 fold sources, M2 level shifters, sp and input sinks, clamps, power-down switches |
-| sial_mirror | cells/sial_mirror.sp | M3 shunt devices, M4 and M5 copies, NMOS output mirrors |
+| sial_core | cells/sial_core.sp | M1 common-gate inputs, IB1 fold sources, M2 level shifters, degenerated sp and input sinks, clamps, power-down switches; drawn |
+| sial_mirror | cells/sial_mirror.sp | M3 shunt devices, M4 and M5 copies, NMOS output mirrors with diode resistors; drawn |
 | sial_aux | cells/sial_aux.sp | three-input auxiliary amplifier, composite-cascode split load, resistive CMFB |
 | sial_bias | cells/sial_bias.sp | Vgs/R reference with start-up, bias lines with precharge, ready flag |
 | sial_dac | cells/sial_dac.sp | steering trim DAC, 25 to 400 nA binary weights |
 | sial_ctrl | cells/sial_ctrl.sv, cells/sial_ctrl.sp | control logic; the SPICE netlist is generated from the RTL by scripts/ctrl_netlist.py |
 | sial_front | cells/sial_front.sp | top level, wiring only |
 
-Every cell is hand-written SPICE except cells/sial_ctrl.sp, which is generated. The trim procedure is
+Every cell is hand-written SPICE except cells/sial_ctrl.sp, which is generated. Every device on the vbn line
+stands on the same rhigh unit at its own current (0.1 V at tt), which divides the input sinks' threshold
+mismatch by about four. The trim procedure is
 trim/sial_trim.py. It picks the code from one offset measurement at code 0, scaling the 50 nA step by the die's
 supply current against nominal, and clips at -16 and 15.
+
+## Layout
+
+sial_core and sial_mirror are drawn by layout/draw.py from the kit's PCells, with the device sizes read from
+their schematics; `make layout` writes build/gds/ (never committed). Each matched group is drawn as two rows of
+fingers, the second the mirror image of the first, so that every device of the group has its centroid at the
+group's centre: M3, M4 and M5 of both sides, the NMOS output mirrors and their resistors, M1, IB1, M2, the sp
+and input sinks and their resistors. Fingers keep the schematic's width, the rows end in dummies, substrate and
+well ties sit every 25 um along each row, a substrate ring closes each block, and the two sides' nets are kept
+apart in every routing channel. The other blocks are simulated from their schematics.
+
+| Block | Size | DRC | LVS |
+|---|---|---|---|
+| sial_core | 103.0 x 397.3 um | clean | match |
+| sial_mirror | 141.2 x 110.7 um | clean | match |
+
+The drawn blocks have their own configurations (signoff/sial_core.toml with the input-node level inside the
+macro, signoff/sial_mirror.toml with the mirror ratio at 0.6 V), where DRC, LVS and extraction (capacitance
+only) are judged, and every bench of signoff/sial_front.toml simulates their extraction. rules/own_rules.py
+measures LU.b and the wide-line spacing rules of the specification on the GDS (`make rules`).
+
+![sial_mirror](doc/sial_mirror_layout.png)
 
 ## Running
 
@@ -101,11 +125,15 @@ make func     # the main job: the whole macro's func bench at tt (signoff sim si
 make test     # the tests: the trim procedure's tests and the check that sial_ctrl.sp matches its RTL
 ```
 
-`make signoff` runs `signoff run signoff/sial_front.toml`, every bench at every corner with the mismatch samples,
-and `.ci/run` does that after the tests and prints `signoff/pending`, the list of what is not met yet.
+`make signoff` runs `signoff run signoff/sial_front.toml`, every bench at every corner with the mismatch samples.
+`make layout` and `make rules` draw the cores and measure the own rules. Outside CI, `make crossings` runs the
+short benches at the crossing corners into doc/crossings.rst, `make bias-range` sweeps the reference over
+every process, passives and temperature end, and `make trim-process` runs the trim bench with ff/bcs and
+ss/wcs at 27 C and 1.2 V.
 
 The project needs ngspice 45 with the PSP OSDI models of the kit, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys with
-`read_slang`, Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS
+`read_slang`, KLayout with the kit's PCells, Python 3 with pytest and the klayout module, and `signoff`, the
+project's sign-off tool. Only a last line of SIGNOFF PASS
 from `signoff run` means the macro is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 The AC benches and the trim bench take their operating point from a transient power-up (ngspice `optran`), in a
