@@ -21,13 +21,16 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 .control
 set num_threads=1
 save v(inp) v(inn)
-optran 1 0 0 10n 8u 4u
+
+* With the drawn core alone extracted, the 10 ns power-up stops on 'timestep too small' at slow_cold while
+* 5, 8 and 20 ns run through to the same level, so this bench powers up in 5 ns steps.
+optran 1 0 0 5n 8u 4u
 op
 let level = (v(inp) + v(inn)) / 2
 echo "input_level_v = $&level"
 alterparam light=10u
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let level = (v(inp) + v(inn)) / 2
 echo "input_level_v = $&level"
