@@ -142,6 +142,8 @@ reaches. signoff notes this under each such bench.
 
 ## CI
 
-`.ci/run` installs make, patch, rsync and pytest, runs `make test`, then `signoff run signoff/sial_front.toml`, and
-prints `signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 3 min 48 s
-of wall time (27 min of CPU) on 2026-12-24 and ended SIGNOFF OPEN.
+`.ci/run` installs make, patch, rsync, pytest and the klayout Python module where they are missing, runs
+`make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs
+`signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, and prints
+`signoff/pending`. Every simulation runs with ngspice's `rshunt=1e12`, because the extracted blocks otherwise
+stopped some power-ups on 'timestep too small' (design failures notes, "Power-up of the extracted blocks").
