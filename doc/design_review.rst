@@ -368,7 +368,8 @@ from ``signoff run signoff/sial_front.toml`` unless a row names another run.
      - minor
      - The fault now removes the kick follower only. ready depends on alive to stay low with a dead
        reference; this is recorded, not changed.
-     - startup row under the no_startup fault (settle 10 us at slow_cold)
+     - startup row under the no_startup fault: 5.58 us at tt against 5 us; the slow_cold run stops on
+       'timestep too small' at inp, so signoff does not count the catch yet (listed)
    * - 39
      - ss, bcs, 85 C, 1.08 V, bias 1.69, 10 uA (reviewer, by hand): the unlit M3 carries about 64 uA, sp falls
        to about 0.1 V and the sp sink and the copies M4 and M5 leave saturation.
