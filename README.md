@@ -28,29 +28,32 @@ flag, a signed 5-bit trim DAC, and a power-down pin.
 
 ## Results
 
-The table is `spec/table.md` of the whole sign-off run made on 2026-12-24 with `signoff run
-signoff/sial_front.toml` (signoff 1.6c) on the files of this commit. Every figure is from the schematic: no block
-is drawn yet, so the rows that name an extracted core are judged on the schematic here. "Where" is the corner
-of the worst figure. Mismatch rows are 30 fixed-seed samples at tt. zin, gain and cmrr run both dark and with
-10 uA of DC photocurrent, and the worst case counts. The model, logic and flow rows have no bench yet.
+The table is `spec/table.md` of the sign-off run made by `.ci/run` in a clean clone on 2026-12-24 (signoff
+1.6c, commit "List the no-start-up fault as open while its slow_cold run stops"). sial_core and sial_mirror
+are simulated from their drawn layout, extracted with capacitance, and the other blocks from their schematics;
+signoff words each status "on the schematic" while any block is undrawn. So zin, bandwidth and peaking are
+met on the extracted core. "Where" is the corner of the worst figure. Mismatch rows are 30 fixed-seed samples
+at tt. zin, gain and cmrr run both dark and with 10 uA of DC photocurrent, and the loop rows judge every
+margin printed: differential and common mode, dark and lit. The model, logic and flow rows have no bench
+yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input impedance at 100 kHz, each input, extracted core | at most 25 | 21.924 | ohm | fast_hot | 9.6548 | 21.924 | met on the schematic |
-| Current-gain -3 dB bandwidth, 10 pF source, extracted core | at least 3 | 7.1751 | MHz | fast_hot | 7.1751 | 10.394 | met on the schematic |
+| Input impedance at 100 kHz, each input, extracted core | at most 25 | 16.101 | ohm | fast_hot | 9.829 | 16.101 | met on the schematic |
+| Current-gain -3 dB bandwidth, 10 pF source, extracted core | at least 3 | 9.4317 | MHz | fast_hot | 9.4317 | 12.045 | met on the schematic |
 | Current-gain peaking, 10 pF source, extracted core | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| Common-mode input current to differential output at 100 kHz, least over mismatch, schematic | at least 40 | 35.339 | dB | tt sample 25 | 35.339 | 73.962 | missed on the schematic |
-| Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic | at most 60 | 90.293 | nA | tt sample 13 | 4.191 | 90.293 | missed on the schematic |
-| Enable to output settled within 1 % | at most 2 | 0.88155 | us | slow_cold | 0.82408 | 0.88155 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.36169 | uA | fast_hot | 0.36169 | 0.36169 | met on the schematic |
-| Supply power, active | at most 300 | 203.09 | uW | tt | 203.09 | 203.09 | met on the schematic |
-| Input-referred current noise at 100 kHz, from .noise | at most 5 | 4.415 | pA/rtHz | fast_hot | 4.2297 | 4.415 | met on the schematic (stretch) |
-| Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic | at most 30 | 1.1545 | nA | tt sample 25 | 0.097076 | 1.1545 | met on the schematic (stretch) |
-| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.98, at most 1.02 | 0.99848 |  | tt | 0.99848 | 0.99848 | met on the schematic |
-| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 0.99638 |  | slow_cold | 0.99638 | 0.9989 | met on the schematic |
-| Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 50.78 | deg | slow_cold | 50.78 | 52.638 | met on the schematic |
-| Phase margin of the shunt loop, 10 pF source | at least 45 | 51.804 | deg | fast_hot | 51.804 | 52.575 | met on the schematic |
-| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Common-mode input current to differential output at 100 kHz, least over mismatch, schematic | at least 40 | 41.579 | dB | tt sample 13 | 41.579 | 82.773 | met on the schematic |
+| Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic | at most 60 | 27.828 | nA | tt sample 26 | 0.89 | 27.828 | met on the schematic |
+| Enable to output settled within 1 % | at most 2 | 1.183 | us | slow_cold | 1.004 | 1.183 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.43664 | uA | fast_hot | 0.43664 | 0.43664 | met on the schematic |
+| Supply power, active | at most 300 | 267.74 | uW | tt | 267.74 | 267.74 | met on the schematic |
+| Input-referred current noise at 100 kHz, from .noise | at most 5 | 4.403 | pA/rtHz | fast_hot | 3.7814 | 4.403 | met on the schematic (stretch) |
+| Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic | at most 30 | 2.087 | nA | tt sample 16 | 1.33 | 2.087 | met on the schematic (stretch) |
+| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.98, at most 1.02 | 0.99925 |  | tt | 0.99925 | 0.99925 | met on the schematic |
+| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 0.99247 |  | fast_hot | 0.99247 | 1.0067 | met on the schematic |
+| Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 48.805 | deg | slow_cold | 48.805 | 108.4 | met on the schematic |
+| Phase margin of the shunt loop, 10 pF source | at least 45 | 52.035 | deg | fast_hot | 52.035 | 80.227 | met on the schematic |
+| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0.22261 | us | slow_cold | 0.1936 | 0.22261 | met on the schematic |
 | Verilog-A model against the transistors on -3 dB bandwidth | at most 15 |  | % |  |  |  | not measured |
 | Checks failed by the self-checking bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs in power-down, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -58,9 +61,11 @@ of the worst figure. Mismatch rows are 30 fixed-seed samples at tt. zin, gain an
 | Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 
-Two binding rows are missed. CMRR with 10 uA of DC photocurrent is 36.8 dB even without mismatch, and two of 30
-offset samples fall outside the trim range. Both are on `signoff/pending` with their causes, and
-`doc/design_review.rst` keeps the review findings behind them.
+Every transistor row is met at the three CI corners. The lit CMRR meets the row with 1.6 dB to spare, short of
+the 43 dB aim. Outside CI the bias range and the crossings are not closed: the reference spans 0.453 to 1.699
+of tt over process, passives and temperature, and the crossings where it is far from tt miss Zin, function,
+the margins or the overshoot aim (doc/crossings.rst). Each open item is on `signoff/pending`, and
+doc/design_review.rst keeps the review cases behind them.
 
 ## Pins
 
@@ -145,5 +150,6 @@ reaches. signoff notes this under each such bench.
 `.ci/run` installs make, patch, rsync, pytest and the klayout Python module where they are missing, runs
 `make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs
 `signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, and prints
-`signoff/pending`. Every simulation runs with ngspice's `rshunt=1e12`, because the extracted blocks otherwise
+`signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 10 min 52 s
+of wall time (60 min of CPU) on 2026-12-24: SIGNOFF PASS for both drawn blocks and SIGNOFF OPEN for the macro. Every simulation runs with ngspice's `rshunt=1e12`, because the extracted blocks otherwise
 stopped some power-ups on 'timestep too small' (design failures notes, "Power-up of the extracted blocks").
