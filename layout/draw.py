@@ -1,6 +1,5 @@
 """Draws sial_mirror and sial_core from the kit's PCells, with sizes read from their schematics."""
 
-import math
 import os
 import re
 
@@ -283,9 +282,8 @@ def draw(cell_name):
             raise SystemExit(f"gate channel lacks {missing_tracks}")
         for direction, net, tx, ty in terminals:
             track_y = sd_tracks[net] if direction == "up" else gate_tracks[net]
-            if direction == "up":
-                drawer.via("Metal1", "Metal2", tx, ty)
-            elif direction == "down":
+            # gate heads carry their own via stack up to Metal2
+            if direction != "down_gate":
                 drawer.via("Metal1", "Metal2", tx, ty)
             drawer.box((10, 0), tx - WIRE_WIDTH // 2, ty, tx + WIRE_WIDTH // 2, track_y)
             drawer.via("Metal2", "Metal3", tx, track_y)
