@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process bias-range clean
+.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process bias-range curves clean
 
 all: test
 
@@ -53,6 +53,10 @@ trim-process:
 
 bias-range:
 	$(PYTHON) scripts/bias_range.py
+
+# Datasheet curves into doc/curves/*.png
+curves:
+	$(PYTHON) doc/curves/draw_curves.py
 
 clean:
 	rm -rf build spec
