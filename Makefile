@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process bias-range clean
+.PHONY: all ctrl check-ctrl test func sim signoff layout rules flow flow-picture crossings trim-process bias-range clean
 
 all: test
 
@@ -27,6 +27,14 @@ layout:
 rules: layout
 	$(PYTHON) rules/own_rules.py build/gds/sial_core.gds
 	$(PYTHON) rules/own_rules.py build/gds/sial_mirror.gds
+
+# CONTROL LOGIC FLOW
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
+
+flow-picture:
+	$(KLAYOUT_ENV) klayout -zz -rd gds=build/flow/results/ihp-sg13g2/sial_ctrl/base/6_final.gds \
+		-rd png=doc/sial_ctrl_layout.png -rd width=500 -rd height=500 -r layout/render.py
 
 # SIMULATION
 func:
