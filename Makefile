@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process bias-range clean
+.PHONY: all ctrl check-ctrl test model func sim signoff layout rules crossings trim-process bias-range clean
 
 all: test
 
@@ -27,6 +27,11 @@ layout:
 rules: layout
 	$(PYTHON) rules/own_rules.py build/gds/sial_core.gds
 	$(PYTHON) rules/own_rules.py build/gds/sial_mirror.gds
+
+# VERILOG-A MODEL
+model:
+	mkdir -p build/model
+	openvaf model/sial_front.va -o build/model/sial_front.osdi
 
 # SIMULATION
 func:
