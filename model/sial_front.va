@@ -14,7 +14,7 @@ electrical sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb2, selb1, selb0, read
 // carries a current as volts at 1 V per uA, so that the simulator's voltage tolerance stays near 1 pA.
 electrical port_p, port_n;
 electrical zdm_a, zdm_da, zdm_b, zdm_db;
-electrical zcm_a, zcm_da, zcm_b, zcm_db;
+electrical zcm_doublet, zcm_a, zcm_da, zcm_b, zcm_db;
 electrical gain_a, gain_da, gain_b, gain_db;
 electrical cm_state;
 electrical bias_state, signal_state;
@@ -40,6 +40,10 @@ parameter real zin_dm_high_pole_q = 0.70 from (0:inf);
 // INPUT IMPEDANCE, COMMON MODE
 (* units="ohm", desc="common-mode impedance of each input at low frequency" *)
 parameter real zin_cm_ohm = 4.35 from (0:inf);
+(* units="Hz", desc="zero of the common-mode impedance's low-frequency doublet" *)
+parameter real zin_cm_doublet_zero_hz = 382e3 from (0:inf);
+(* units="Hz", desc="pole of the common-mode impedance's low-frequency doublet, from the common-mode feedback" *)
+parameter real zin_cm_doublet_pole_hz = 281e3 from (0:inf);
 (* units="Hz", desc="real zero of the common-mode impedance; negative for the right half plane" *)
 parameter real zin_cm_zero_hz = 40.0e3 exclude 0;
 (* units="Hz", desc="natural frequency of the common-mode impedance's zero pair" *)
@@ -72,8 +76,8 @@ parameter real gain_pole_q = 0.50 from (0:inf);
 parameter real gain_high_pole_hz = 184e6 from (0:inf);
 (* units="", desc="quality factor of the high pole pair" *)
 parameter real gain_high_pole_q = 0.70 from (0:inf);
-(* units="1/A", desc="relative fall of the large-signal gain per ampere of differential input current" *)
-parameter real gain_compression_per_a = 0 from [0:inf);
+(* units="1/A", desc="relative fall of the large-signal gain per ampere of differential input current; negative for a rise" *)
+parameter real gain_compression_per_a = 0;
 
 // COMMON-MODE INPUT CURRENT TO DIFFERENTIAL OUTPUT
 (* units="A/A", desc="(i(outp) - i(outn)) over the current into each input at 100 kHz, signed, rising with frequency" *)
@@ -123,7 +127,7 @@ real steer_p, steer_n, code;
 real port_gp, port_gn, current_p, current_n, current_dm, current_cm, compressed;
 real wa, wb, q, nz1, nz2, nz3;
 real zdm_b2, zdm_b3, zdm_out;
-real zcm_b2, zcm_b3, zcm_out;
+real zcm_in, zcm_b2, zcm_b3, zcm_out;
 real gain_b2, gain_b3, gain_out;
 real cm_out, output_dm, ready_target;
 
@@ -197,10 +201,14 @@ analog begin
     zdm_out = zin_dm_ohm / scale * (V(zdm_b) + nz1 * wb * V(zdm_db) + nz2 * zdm_b2 + nz3 * zdm_b3);
 
     // COMMON-MODE IMPEDANCE
+    // The doublet comes first: (1 + s/wdz) / (1 + s/wdp) on the input current.
+    wa = `M_TWO_PI * zin_cm_doublet_pole_hz;
+    I(zcm_doublet) <+ ddt(V(zcm_doublet)) / wa - (scale * current_cm - V(zcm_doublet));
+    zcm_in = V(zcm_doublet) + zin_cm_doublet_pole_hz / zin_cm_doublet_zero_hz * (scale * current_cm - V(zcm_doublet));
     wa = `M_TWO_PI * zin_cm_pole_hz;
     wb = `M_TWO_PI * zin_cm_high_pole_hz;
     I(zcm_a) <+ ddt(V(zcm_a)) / wa - V(zcm_da);
-    I(zcm_da) <+ ddt(V(zcm_da)) / wa - (scale * current_cm - V(zcm_a) - V(zcm_da) / zin_cm_pole_q);
+    I(zcm_da) <+ ddt(V(zcm_da)) / wa - (zcm_in - V(zcm_a) - V(zcm_da) / zin_cm_pole_q);
     I(zcm_b) <+ ddt(V(zcm_b)) / wb - V(zcm_db);
     I(zcm_db) <+ ddt(V(zcm_db)) / wb - (V(zcm_a) - V(zcm_b) - V(zcm_db) / zin_cm_high_pole_q);
     zcm_b2 = wb * wb * (V(zcm_a) - V(zcm_b) - V(zcm_db) / zin_cm_high_pole_q);

@@ -1,0 +1,339 @@
+"""Model bench: transistor runs set the Verilog-A model's parameters, then the model with the 10 pF
+photodiode is compared with the transistors on bandwidth."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCE = ROOT / "model" / "sial_front.va"
+PHOTODIODE_F = 10e-12
+LIGHT_A = 10e-6
+MARK = "modelbench"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|unable to open|could not find|undefined parameter|too (few|many) parameters|"
+                    r"no such vector|measure .* failed|singular matrix|out of bounds", re.I)
+
+# Every operating point comes from powering up in a fresh circuit, because a plain op of the macro
+# can land in a state that the powered-up macro never reaches.
+POWER_UP = "optran 1 0 0 10n 8u 4u"
+
+# the two parameters whose names the interface fixes get their unit when printed
+PRINTED = {"trim_step": "trim_step_a", "offset_at_code_zero": "offset_at_code_zero_a"}
+
+CODES = {-1: (1, 1, 1, 1, 1), 0: (0, 0, 0, 0, 0), 1: (0, 0, 0, 0, 1)}
+
+# DECKS
+MACRO = """\
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 0.5
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 {top}
+"""
+
+MODEL_TOP = """\
+.subckt sial_front_macro vdd vss inp inn outp outn pd trim4 trim3 trim2 trim1 trim0
+xctrl vdd vss pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_ctrl
+nmodel vdd vss inp inn outp outn en en_b clamp clamp_b sel4 sel3 sel2 sel1 sel0
++ selb4 selb3 selb2 selb1 selb0 ready sial_front_fitted
+.ends sial_front_macro
+"""
+
+STIFF_CONTROL = f"""\
+.param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0 dm=1 cm=0
+iph inn inp dc 0 ac {{dm}}
+icmp 0 inp dc 0 ac {{cm}}
+icmn 0 inn dc 0 ac {{cm}}
+.control
+set num_threads=1
+save v(inp) v(inn) i(vlp) i(vln)
+{POWER_UP}
+ac dec 40 10k 100meg
+wrdata stiff_dm.txt v(inp) v(inn) i(vlp) i(vln)
+alterparam dm=0
+alterparam cm=1
+reset
+{POWER_UP}
+ac dec 40 10k 100meg
+wrdata stiff_cm.txt v(inp) v(inn) i(vlp) i(vln)
+.endc
+"""
+
+SOURCE_CONTROL = """\
+.param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0 light=0 dm=1 single=0
+iph inn inp dc {{light}} pwl(0 {{light}} 1 {{light}}) ac {{dm}}
+iacp 0 inp dc 0 ac {{single}}
+.control
+set num_threads=1
+{osdi}
+save v(inp) i(vlp) i(vln) i(vsup)
+
+* DIFFERENTIAL GAIN WITH THE PHOTODIODE
+{power_up}
+ac dec 40 10k 100meg
+wrdata {prefix}_gain.txt i(vlp) i(vln)
+
+* INP ALONE AT 100 KHZ
+alterparam dm=0
+alterparam single=1
+reset
+{power_up}
+ac lin 1 100k 100k
+let zin_value = mag(v(inp))
+echo "{mark} zin_ohm = $&zin_value"
+alterparam dm=1
+alterparam single=0
+{cases}
+.endc
+"""
+
+CASE = """
+alterparam b4={b4}
+alterparam b3={b3}
+alterparam b2={b2}
+alterparam b1={b1}
+alterparam b0={b0}
+alterparam light={light}
+reset
+{power_up}
+op
+let output_value = i(vlp) - i(vln)
+let supply_value = -i(vsup)
+let input_value = v(inp)
+echo "{mark} {name}_output_a = $&output_value"
+echo "{mark} {name}_supply_a = $&supply_value"
+echo "{mark} {name}_input_v = $&input_value"
+"""
+
+LOGIC = """\
+* SIAL-Front model bench, supply current of the logic and the bench's pin drivers
+.include {header}
+.include {netlist}
+.include {root}/benches/lib/pin_driver.sp
+.include {root}/benches/lib/pins_static.sp
+.include {root}/benches/lib/pd_static.sp
+.param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=1 ready_high=0
+vsup vdd 0 {{vdd}}
+vready ready 0 {{ready_high*vdd}}
+xctrl vdd 0 pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_ctrl
+.control
+set num_threads=1
+op
+let supply_value = -i(vsup)
+echo "{mark} logic_pd_a = $&supply_value"
+alterparam pd_level=0
+alterparam ready_high=1
+reset
+op
+let supply_value = -i(vsup)
+echo "{mark} logic_on_a = $&supply_value"
+.endc
+.end
+"""
+
+WAKE_CONTROL = """\
+.param b4=0 b3=0 b2=0 b1=0 b0=0
+
+* POWER-DOWN UNTIL 5 US, LIGHT THROUGHOUT
+vpd spd 0 pwl(0 {{vdd}} 5u {{vdd}} 5.01u 0)
+xdrivepd spd pd vdd 0 pin_driver
+iph inn inp pwl(0 0 0.2u 10u)
+
+.control
+set num_threads=1
+{osdi}
+save v(pd) v(vdd) v(vsup) i(vlp) i(vln) i(vsup) v({ready})
+tran 5n 35u 0 20n
+
+meas tran idd_pd avg i(vsup) from=3u to=5u
+meas tran idd_on avg i(vsup) from=11u to=12u
+let pd_share = v(pd) / v(vdd)
+meas tran t_pd when pd_share = 0.5 fall=1
+let ready_share = v({ready}) / v(vdd)
+meas tran t_ready when ready_share = 0.5 rise=1
+meas tran final avg i(vlp) from=33u to=35u
+meas tran final_n avg i(vln) from=33u to=35u
+let iout = i(vlp) - i(vln)
+let target = final - final_n
+let error = abs(iout - target) / abs(target)
+meas tran t_settled when error = 0.01 cross=last
+let pd_supply = -idd_pd
+let on_supply = -idd_on
+let ready_time = t_ready - t_pd
+let wake_time = t_settled - t_pd
+echo "{mark} supply_pd_a = $&pd_supply"
+echo "{mark} supply_on_a = $&on_supply"
+echo "{mark} ready_s = $&ready_time"
+echo "{mark} wake_s = $&wake_time"
+.endc
+"""
+
+
+def deck(folder, name, top, body, extra_includes=()):
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], *extra_includes]
+    includes += [ROOT / "benches" / "lib" / item for item in ("pin_driver.sp", "next_stage.sp")]
+    text = f"* SIAL-Front model bench, {name}\n"
+    text += "".join(f".include {path}\n" for path in includes)
+    text += MACRO.format(top=top) + body + ".end\n"
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def run(folder, path):
+    """One ngspice run on one thread; its log must hold no error."""
+    log = folder / (path.stem + ".log")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines() if ERRORS.search(line)]
+    if result.returncode != 0 or bad:
+        raise fit.FitError(f"ngspice failed on {path.name}: {(bad or ['exit status %d' % result.returncode])[0]}")
+    return result.stdout
+
+
+def source_cases(power_up):
+    cases = []
+    for code, bits in CODES.items():
+        name = {-1: "code_minus_one", 0: "code_zero", 1: "code_plus_one"}[code]
+        cases.append(CASE.format(name=name, light=0, power_up=power_up, mark=MARK,
+                                 **dict(zip(("b4", "b3", "b2", "b1", "b0"), bits))))
+    cases.append(CASE.format(name="half_lit", light=LIGHT_A / 2, power_up=power_up, mark=MARK,
+                             b4=0, b3=0, b2=0, b1=0, b0=0))
+    cases.append(CASE.format(name="lit", light=LIGHT_A, power_up=power_up, mark=MARK,
+                             b4=0, b3=0, b2=0, b1=0, b0=0))
+    return "".join(cases)
+
+
+def source_figures(folder, prefix, output):
+    names = ["zin_ohm"] + [f"{case}_{kind}" for case in ("code_minus_one", "code_zero", "code_plus_one", "half_lit", "lit")
+                           for kind in ("output_a", "supply_a", "input_v")]
+    figures = fit.read_figures(output, MARK, names)
+    frequency, (outp, outn) = fit.read_wrdata(folder / f"{prefix}_gain.txt", 2)
+    figures["bw_hz"] = fit.bandwidth(frequency, np.abs(outp - outn) / 2)
+    offset, step = fit.trim_figures({-1: figures["code_minus_one_output_a"], 0: figures["code_zero_output_a"],
+                                     1: figures["code_plus_one_output_a"]})
+    figures["offset_a"], figures["step_a"] = offset, step
+    return figures
+
+
+def model_card(parameters):
+    lines = [".model sial_front_fitted sial_front_model"]
+    lines += [f"+ {name}={value:.10g}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    photodiode = ROOT / "benches" / "lib" / "photodiode.sp"
+    static = [ROOT / "benches" / "lib" / "pins_static.sp", ROOT / "benches" / "lib" / "pd_static.sp"]
+    wake_pins = [ROOT / "benches" / "lib" / "pins_static.sp"]
+
+    # TRANSISTORS, STIFF DRIVE
+    run(folder, deck(folder, "stiff", "sial_front", STIFF_CONTROL, [ROOT / "cells" / "sial_front.sp", *static]))
+    frequency, (vp, vn, outp, outn) = fit.read_wrdata(folder / "stiff_dm.txt", 4)
+    cm_frequency, (cm_vp, cm_vn, cm_outp, cm_outn) = fit.read_wrdata(folder / "stiff_cm.txt", 4)
+    impedance_dm = (vp - vn) / 2
+    gain = (outp - outn) / 2
+    impedance_cm = (cm_vp + cm_vn) / 2
+    cm_to_dm = cm_outp - cm_outn
+    zdm, zdm_error = fit.fit_sections(frequency, impedance_dm)
+    zcm, zcm_error = fit.fit_sections(cm_frequency, impedance_cm, doublet=True)
+    gain_sections, gain_error = fit.fit_sections(frequency, gain)
+    cm_at_100k, cm_pole = fit.fit_cm_path(cm_frequency, cm_to_dm)
+
+    # TRANSISTORS, PHOTODIODE, TRIM CODES AND LIGHT
+    body = SOURCE_CONTROL.format(osdi="", power_up=POWER_UP, prefix="transistor", mark=MARK,
+                                 cases=source_cases(POWER_UP))
+    output = run(folder, deck(folder, "transistor_source", "sial_front", body,
+                              [ROOT / "cells" / "sial_front.sp", photodiode, *static]))
+    transistor = source_figures(folder, "transistor", output)
+
+    # TRANSISTORS, WAKE-UP
+    body = WAKE_CONTROL.format(osdi="", ready="xdut.ready", mark=MARK)
+    output = run(folder, deck(folder, "transistor_wake", "sial_front", body,
+                              [ROOT / "cells" / "sial_front.sp", photodiode, *wake_pins]))
+    wake = fit.read_figures(output, MARK, ["supply_pd_a", "supply_on_a", "ready_s", "wake_s"])
+
+    # LOGIC AND PIN DRIVERS
+    # They stay outside the model but draw from the same supply in both benches, so their own
+    # current is taken off the transistors' supply current.
+    path = folder / "logic.sp"
+    path.write_text(LOGIC.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                 root=ROOT, mark=MARK))
+    logic = fit.read_figures(run(folder, path), MARK, ["logic_pd_a", "logic_on_a"])
+
+    # PARAMETERS
+    parameters = {}
+    for prefix, sections in (("zin_dm", zdm), ("zin_cm", zcm), ("gain", gain_sections)):
+        for key, value in sections.items():
+            if key == "dc":
+                key = {"zin_dm": "ohm", "zin_cm": "ohm", "gain": "dc"}[prefix]
+            parameters[f"{prefix}_{key}"] = value
+    parameters["gain_compression_per_a"] = fit.compression(
+        transistor["code_zero_output_a"], transistor["half_lit_output_a"], transistor["lit_output_a"], LIGHT_A)
+    parameters["cm_to_dm_at_100khz"] = cm_at_100k
+    parameters["cm_to_dm_pole_hz"] = cm_pole
+    parameters["offset_at_code_zero"] = transistor["offset_a"]
+    parameters["trim_step"] = transistor["step_a"]
+    parameters["input_level_v"] = transistor["code_zero_input_v"]
+    parameters["supply_current_a"] = transistor["code_zero_supply_a"] - logic["logic_on_a"]
+    parameters["supply_current_pd_a"] = wake["supply_pd_a"] - logic["logic_pd_a"]
+    if parameters["supply_current_pd_a"] < 0:
+        raise fit.FitError("the logic draws more than the whole macro in power-down")
+    ready_level = 0.9
+    parameters["ready_level"] = ready_level
+    parameters["bias_rise_s"], parameters["signal_settle_s"] = fit.fit_wake(wake["ready_s"], wake["wake_s"],
+                                                                            ready_level)
+
+    # MODEL
+    osdi = folder / "sial_front.osdi"
+    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not osdi.exists():
+        raise fit.FitError("openvaf did not compile the model")
+    card = model_card(parameters)
+    body = card + MODEL_TOP + SOURCE_CONTROL.format(osdi=f"pre_osdi {osdi}", power_up="", prefix="model", mark=MARK,
+                                                    cases=source_cases(""))
+    output = run(folder, deck(folder, "model_source", "sial_front_macro", body, [photodiode, *static]))
+    model = source_figures(folder, "model", output)
+    body = card + MODEL_TOP + WAKE_CONTROL.format(osdi=f"pre_osdi {osdi}", ready="xdut.ready", mark=MARK)
+    output = run(folder, deck(folder, "model_wake", "sial_front_macro", body, [photodiode, *wake_pins]))
+    model_wake = fit.read_figures(output, MARK, ["supply_pd_a", "supply_on_a", "ready_s", "wake_s"])
+
+    # FIGURES
+    print(f"bw_err_pct = {fit.error_pct(model['bw_hz'], transistor['bw_hz']):.3f}")
+    print(f"bw_model_mhz = {model['bw_hz'] / 1e6:.4f}")
+    print(f"bw_transistor_mhz = {transistor['bw_hz'] / 1e6:.4f}")
+    print(f"zin_model_ohm = {model['zin_ohm']:.4f}")
+    print(f"zin_transistor_ohm = {transistor['zin_ohm']:.4f}")
+    print(f"trim_step_model_na = {model['step_a'] * 1e9:.4f}")
+    print(f"trim_step_transistor_na = {transistor['step_a'] * 1e9:.4f}")
+    print(f"offset_model_na = {model['offset_a'] * 1e9:.4f}")
+    print(f"offset_transistor_na = {transistor['offset_a'] * 1e9:.4f}")
+    print(f"wake_model_us = {model_wake['wake_s'] * 1e6:.4f}")
+    print(f"wake_transistor_us = {wake['wake_s'] * 1e6:.4f}")
+    print(f"ipd_model_ua = {model_wake['supply_pd_a'] * 1e6:.4f}")
+    print(f"ipd_transistor_ua = {wake['supply_pd_a'] * 1e6:.4f}")
+    print(f"logic_pd_ua = {logic['logic_pd_a'] * 1e6:.4f}")
+    print(f"fit_error_zin_dm_pct = {100 * zdm_error:.3f}")
+    print(f"fit_error_zin_cm_pct = {100 * zcm_error:.3f}")
+    print(f"fit_error_gain_pct = {100 * gain_error:.3f}")
+    for name, value in parameters.items():
+        print(f"{PRINTED.get(name, name)} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except fit.FitError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
