@@ -191,6 +191,9 @@ def deck(folder, name, top, body, extra_includes=()):
 def run(folder, path):
     """One ngspice run on one thread; its log must hold no error."""
     log = folder / (path.stem + ".log")
+    for line in path.read_text().splitlines():
+        if line.startswith("wrdata "):
+            (folder / line.split()[1]).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines() if ERRORS.search(line)]

@@ -10,7 +10,7 @@ input en, en_b, clamp, clamp_b, sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb
 electrical vdd, vss, inp, inn, outp, outn, en, en_b, clamp, clamp_b;
 electrical sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb2, selb1, selb0, ready;
 
-// Input ports behind their on-switches, and the states of the filters and of wake-up. Every state
+// Input ports behind their on-switches, the filter states and the wake-up states. Each filter state
 // carries a current as volts at 1 V per uA, so that the simulator's voltage tolerance stays near 1 pA.
 electrical port_p, port_n;
 electrical zdm_a, zdm_da, zdm_b, zdm_db;
@@ -21,101 +21,101 @@ electrical bias_state, signal_state;
 
 // INPUT IMPEDANCE, DIFFERENTIAL MODE, PER INPUT
 (* units="ohm", desc="differential-mode impedance of each input at low frequency" *)
-parameter real zin_dm_ohm = 3.93 from (0:inf);
+parameter real zin_dm_ohm = 3.837 from (0:inf);
 (* units="Hz", desc="real zero of the differential-mode impedance, where the loop gain starts to fall; negative for the right half plane" *)
-parameter real zin_dm_zero_hz = 42.0e3 exclude 0;
+parameter real zin_dm_zero_hz = 4.208e+04 exclude 0;
 (* units="Hz", desc="natural frequency of the differential-mode impedance's zero pair" *)
-parameter real zin_dm_zero_pair_hz = 26.7e6 from (0:inf);
+parameter real zin_dm_zero_pair_hz = 2.654e+07 from (0:inf);
 (* units="", desc="quality factor of that zero pair; negative for the right half plane" *)
-parameter real zin_dm_zero_pair_q = 0.50 exclude 0;
+parameter real zin_dm_zero_pair_q = 0.4942 exclude 0;
 (* units="Hz", desc="natural frequency of the differential-mode impedance's low pole pair" *)
-parameter real zin_dm_pole_hz = 7.96e6 from (0:inf);
+parameter real zin_dm_pole_hz = 1.41e+07 from (0:inf);
 (* units="", desc="quality factor of the low pole pair (below 0.5 for two real poles)" *)
-parameter real zin_dm_pole_q = 0.45 from (0:inf);
+parameter real zin_dm_pole_q = 0.428 from (0:inf);
 (* units="Hz", desc="natural frequency of the differential-mode impedance's high pole pair" *)
-parameter real zin_dm_high_pole_hz = 143e6 from (0:inf);
+parameter real zin_dm_high_pole_hz = 1.426e+08 from (0:inf);
 (* units="", desc="quality factor of the high pole pair" *)
-parameter real zin_dm_high_pole_q = 0.70 from (0:inf);
+parameter real zin_dm_high_pole_q = 0.6999 from (0:inf);
 
 // INPUT IMPEDANCE, COMMON MODE
 (* units="ohm", desc="common-mode impedance of each input at low frequency" *)
-parameter real zin_cm_ohm = 4.35 from (0:inf);
+parameter real zin_cm_ohm = 4.23 from (0:inf);
 (* units="Hz", desc="zero of the common-mode impedance's low-frequency doublet" *)
-parameter real zin_cm_doublet_zero_hz = 382e3 from (0:inf);
+parameter real zin_cm_doublet_zero_hz = 3.816e+05 from (0:inf);
 (* units="Hz", desc="pole of the common-mode impedance's low-frequency doublet, from the common-mode feedback" *)
-parameter real zin_cm_doublet_pole_hz = 281e3 from (0:inf);
+parameter real zin_cm_doublet_pole_hz = 2.81e+05 from (0:inf);
 (* units="Hz", desc="real zero of the common-mode impedance; negative for the right half plane" *)
-parameter real zin_cm_zero_hz = 40.0e3 exclude 0;
+parameter real zin_cm_zero_hz = 3.258e+04 exclude 0;
 (* units="Hz", desc="natural frequency of the common-mode impedance's zero pair" *)
-parameter real zin_cm_zero_pair_hz = 10e6 from (0:inf);
+parameter real zin_cm_zero_pair_hz = 1.259e+07 from (0:inf);
 (* units="", desc="quality factor of that zero pair; negative for the right half plane" *)
-parameter real zin_cm_zero_pair_q = 0.50 exclude 0;
+parameter real zin_cm_zero_pair_q = 1.002 exclude 0;
 (* units="Hz", desc="natural frequency of the common-mode impedance's low pole pair" *)
-parameter real zin_cm_pole_hz = 10e6 from (0:inf);
+parameter real zin_cm_pole_hz = 1.487e+07 from (0:inf);
 (* units="", desc="quality factor of the low pole pair" *)
-parameter real zin_cm_pole_q = 0.50 from (0:inf);
+parameter real zin_cm_pole_q = 0.8933 from (0:inf);
 (* units="Hz", desc="natural frequency of the common-mode impedance's high pole pair" *)
-parameter real zin_cm_high_pole_hz = 50e6 from (0:inf);
+parameter real zin_cm_high_pole_hz = 6.24e+07 from (0:inf);
 (* units="", desc="quality factor of the high pole pair" *)
-parameter real zin_cm_high_pole_q = 0.70 from (0:inf);
+parameter real zin_cm_high_pole_q = 0.465 from (0:inf);
 
 // DIFFERENTIAL CURRENT GAIN
 (* units="A/A", desc="(i(outp) - i(outn)) over (i(inp) - i(inn)) at low frequency" *)
-parameter real gain_dc = 0.9993 from (0:inf);
+parameter real gain_dc = 0.9992 from (0:inf);
 (* units="Hz", desc="real zero of the current gain; negative for the right half plane" *)
-parameter real gain_zero_hz = -37.0e6 exclude 0;
+parameter real gain_zero_hz = 2.414e+07 exclude 0;
 (* units="Hz", desc="natural frequency of the current gain's zero pair" *)
-parameter real gain_zero_pair_hz = 70e6 from (0:inf);
+parameter real gain_zero_pair_hz = 9e+07 from (0:inf);
 (* units="", desc="quality factor of that zero pair; negative for the right half plane" *)
-parameter real gain_zero_pair_q = 0.50 exclude 0;
+parameter real gain_zero_pair_q = -0.3532 exclude 0;
 (* units="Hz", desc="natural frequency of the current gain's low pole pair" *)
-parameter real gain_pole_hz = 8.9e6 from (0:inf);
+parameter real gain_pole_hz = 8.904e+06 from (0:inf);
 (* units="", desc="quality factor of the low pole pair (below 0.5 for two real poles)" *)
-parameter real gain_pole_q = 0.50 from (0:inf);
+parameter real gain_pole_q = 0.4974 from (0:inf);
 (* units="Hz", desc="natural frequency of the current gain's high pole pair" *)
-parameter real gain_high_pole_hz = 184e6 from (0:inf);
+parameter real gain_high_pole_hz = 1.833e+08 from (0:inf);
 (* units="", desc="quality factor of the high pole pair" *)
-parameter real gain_high_pole_q = 0.70 from (0:inf);
+parameter real gain_high_pole_q = 0.714 from (0:inf);
 (* units="1/A", desc="relative fall of the large-signal gain per ampere of differential input current; negative for a rise" *)
-parameter real gain_compression_per_a = 0;
+parameter real gain_compression_per_a = 8.084;
 
 // COMMON-MODE INPUT CURRENT TO DIFFERENTIAL OUTPUT
 (* units="A/A", desc="(i(outp) - i(outn)) over the current into each input at 100 kHz, signed, rising with frequency" *)
-parameter real cm_to_dm_at_100khz = -1.0e-4;
+parameter real cm_to_dm_at_100khz = -9.83e-05;
 (* units="Hz", desc="pole that ends the rise of the common-mode path" *)
-parameter real cm_to_dm_pole_hz = 3.7e6 from (0:inf);
+parameter real cm_to_dm_pole_hz = 3.715e+06 from (0:inf);
 
 // OFFSET AND TRIM
 (* units="A", desc="differential output current i(outp) - i(outn) at trim code 0, dark, full bias" *)
-parameter real offset_at_code_zero = 25e-9;
+parameter real offset_at_code_zero = 2.499e-08;
 (* units="A", desc="signed change of the differential output current per trim code at full bias" *)
-parameter real trim_step = 50e-9;
+parameter real trim_step = 5.009e-08;
 
 // INPUT OPERATING POINT AND CLAMP
 (* units="V", desc="DC level of inp and inn when enabled" *)
-parameter real input_level_v = 0.256 from (0:inf);
-(* units="ohm", desc="resistance of each clamp from an input to vss and between the inputs" *)
-parameter real clamp_resistance_ohm = 200 from (0:inf);
+parameter real input_level_v = 0.2558 from (0:inf);
+(* units="ohm", desc="resistance of each clamp from an input to vss and between the inputs, estimated for the 1u/0.13u switches" *)
+parameter real clamp_resistance_ohm = 1e3 from (0:inf);
 (* units="ohm", desc="series resistance of each input port while enabled and released" *)
 parameter real port_on_resistance_ohm = 1e-3 from (0:inf);
 (* units="S", desc="conductance of each output to vss" *)
 parameter real output_conductance_s = 1e-9 from [0:inf);
 
 // SUPPLY CURRENT
-(* units="A", desc="supply current enabled, dark" *)
-parameter real supply_current_a = 223e-6 from [0:inf);
-(* units="A", desc="supply current in power-down" *)
-parameter real supply_current_pd_a = 0.15e-6 from [0:inf);
+(* units="A", desc="supply current of the analog blocks enabled and dark, without the control logic" *)
+parameter real supply_current_a = 0.0002231 from [0:inf);
+(* units="A", desc="supply current of the analog blocks in power-down, without the control logic" *)
+parameter real supply_current_pd_a = 1.506e-08 from [0:inf);
 
 // WAKE-UP AND POWER-DOWN
 (* units="s", desc="time constant of the bias state rising after enable" *)
-parameter real bias_rise_s = 0.15e-6 from (0:inf);
+parameter real bias_rise_s = 7.783e-08 from (0:inf);
 (* units="s", desc="time constant of the bias state falling in power-down" *)
 parameter real bias_fall_s = 20e-9 from (0:inf);
 (* units="", desc="bias state above which ready is raised" *)
 parameter real ready_level = 0.9 from (0:1);
 (* units="s", desc="time constant of the signal path settling once the clamp is released" *)
-parameter real signal_settle_s = 0.12e-6 from (0:inf);
+parameter real signal_settle_s = 1.831e-07 from (0:inf);
 (* units="ohm", desc="output resistance of the ready driver" *)
 parameter real ready_resistance_ohm = 1e3 from (0:inf);
 (* units="V", desc="width of the tanh threshold of the logic inputs" *)

@@ -1,0 +1,234 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = np.logspace(4, 8, 161)
+
+GAIN = {
+    "dc": 0.9992, "zero_hz": -30e6, "zero_pair_hz": 80e6, "zero_pair_q": -0.4,
+    "pole_hz": 9e6, "pole_q": 0.55, "high_pole_hz": 150e6, "high_pole_q": 0.7,
+}
+IMPEDANCE_DM = {
+    "dc": 4.0, "zero_hz": 40e3, "zero_pair_hz": 25e6, "zero_pair_q": 0.5,
+    "pole_hz": 14e6, "pole_q": 0.43, "high_pole_hz": 140e6, "high_pole_q": 0.7,
+}
+IMPEDANCE_CM = dict(IMPEDANCE_DM, dc=4.3, zero_hz=33e3, doublet_zero_hz=380e3, doublet_pole_hz=280e3,
+                    zero_pair_hz=12e6, zero_pair_q=1.0, pole_hz=15e6, pole_q=0.9, high_pole_hz=60e6, high_pole_q=0.46)
+
+
+def assert_sections(found, expected, tolerance=2e-3):
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=tolerance), name
+
+
+# RATIONAL FIT
+@pytest.mark.parametrize("expected", [GAIN, IMPEDANCE_DM], ids=["gain", "impedance"])
+def test_fit_recovers_known_sections(expected):
+    response = fit.evaluate_sections(expected, FREQUENCY)
+    sections, error = fit.fit_sections(FREQUENCY, response)
+    assert error < 1e-6
+    assert_sections(sections, expected)
+
+
+def test_fit_recovers_doublet():
+    response = fit.evaluate_sections(IMPEDANCE_CM, FREQUENCY)
+    sections, error = fit.fit_sections(FREQUENCY, response, doublet=True)
+    assert error < 1e-6
+    assert_sections(sections, IMPEDANCE_CM)
+
+
+def test_right_half_plane_zero_keeps_its_sign():
+    left = dict(GAIN, zero_hz=30e6)
+    sections, _ = fit.fit_sections(FREQUENCY, fit.evaluate_sections(left, FREQUENCY))
+    assert sections["zero_hz"] == pytest.approx(30e6, rel=2e-3)
+    sections, _ = fit.fit_sections(FREQUENCY, fit.evaluate_sections(GAIN, FREQUENCY))
+    assert sections["zero_hz"] == pytest.approx(-30e6, rel=2e-3)
+
+
+def test_unstable_fit_fails():
+    # (1 - s/w) in the denominator: a right-half-plane pole
+    numerator = np.array([1.0, 0.1, 0.01, 0.001])
+    denominator = np.array([1.0, -0.5, 0.3, 0.05, 0.002])
+    with pytest.raises(fit.FitError):
+        fit.to_sections(numerator, denominator)
+
+
+def test_garbled_response_fails():
+    response = fit.evaluate_sections(GAIN, FREQUENCY)
+    response[40] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_sections(FREQUENCY, response)
+    with pytest.raises(fit.FitError):
+        fit.fit_sections(FREQUENCY[:5], response[:5])
+
+
+# POLE PAIRS AND ZEROS, BOTH ORDERS
+@pytest.mark.parametrize("order", [[1, 2, 3, 4], [4, 3, 2, 1], [3, 1, 4, 2]])
+def test_real_poles_pair_lowest_first(order):
+    values = {1: -2e6, 2: -5e6, 3: -40e6, 4: -90e6}
+    poles = [2 * math.pi * values[k] for k in order]
+    low, high = fit._pole_pairs(poles)
+    assert low[0] == pytest.approx(math.sqrt(2e6 * 5e6))
+    assert high[0] == pytest.approx(math.sqrt(40e6 * 90e6))
+    assert low[1] > 0 and high[1] > 0
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_lowest_zero_stays_single(order):
+    values = [-40e3, -20e6, -30e6]
+    single, pair = fit._zero_and_pair([2 * math.pi * values[k] for k in order])
+    assert single == pytest.approx(2 * math.pi * -40e3)
+    assert pair[0] == pytest.approx(math.sqrt(20e6 * 30e6))
+    assert pair[1] > 0
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_zero_of_other_sign_stays_single(order):
+    values = [-24e6, 37e6, 218e6]
+    single, pair = fit._zero_and_pair([2 * math.pi * values[k] for k in order])
+    assert single == pytest.approx(2 * math.pi * -24e6)
+    assert pair[0] == pytest.approx(math.sqrt(37e6 * 218e6))
+    assert pair[1] < 0
+
+
+# BANDWIDTH AND THE PHOTODIODE
+def test_bandwidth_of_single_pole():
+    frequency = np.logspace(4, 8, 401)
+    response = np.abs(1 / (1 + 1j * frequency / 7e6))
+    assert fit.bandwidth(frequency, response) == pytest.approx(7e6, rel=2e-3)
+    assert fit.bandwidth(frequency, 3 * response) == pytest.approx(7e6, rel=2e-3)
+
+
+def test_bandwidth_takes_first_fall():
+    frequency = np.logspace(4, 8, 401)
+    notch = np.abs(1 / (1 + 1j * frequency / 2e6)) + np.where(frequency > 20e6, 1.0, 0.0)
+    assert fit.bandwidth(frequency, notch) == pytest.approx(2e6, rel=2e-3)
+
+
+def test_bandwidth_without_fall_fails():
+    with pytest.raises(fit.FitError):
+        fit.bandwidth(FREQUENCY, np.ones_like(FREQUENCY))
+    with pytest.raises(fit.FitError):
+        fit.bandwidth(FREQUENCY, np.full_like(FREQUENCY, np.nan))
+
+
+def test_photodiode_pole_from_impedance():
+    # 10 pF across 2 x 5 ohm: one pole at 1 / (2 pi 10 pF 10 ohm)
+    frequency = np.logspace(6, 11, 501)
+    response = fit.photodiode_response(np.ones_like(frequency), np.full_like(frequency, 5.0), frequency, 10e-12)
+    expected = 1 / (2 * math.pi * 10e-12 * 10.0)
+    assert fit.bandwidth(frequency, np.abs(response)) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(11.0, 10.0, 10.0), (9.0, 10.0, 10.0), (10.0, 11.0, 100 / 11)])
+def test_error_both_ways(model, transistor, expected):
+    assert fit.error_pct(model, transistor) == pytest.approx(expected)
+
+
+def test_error_without_transistor_figure_fails():
+    with pytest.raises(fit.FitError):
+        fit.error_pct(10.0, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.error_pct(math.nan, 10.0)
+
+
+# COMMON-MODE PATH
+@pytest.mark.parametrize("value", [-1e-4, 3e-3])
+def test_common_mode_path(value):
+    pole = 3.7e6
+    k = value * math.sqrt(1 + (1e5 / pole) ** 2)
+    response = k * 1j * FREQUENCY / 1e5 / (1 + 1j * FREQUENCY / pole)
+    at_100k, found_pole = fit.fit_cm_path(FREQUENCY, response)
+    assert at_100k == pytest.approx(value, rel=0.01)
+    assert found_pole == pytest.approx(pole, rel=0.03)
+
+
+def test_common_mode_path_of_zeros_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_cm_path(FREQUENCY, np.zeros_like(FREQUENCY, dtype=complex))
+
+
+# TRIM, COMPRESSION AND WAKE-UP
+def test_trim_step_and_sign():
+    assert fit.trim_figures({-1: -25e-9, 0: 25e-9, 1: 75e-9}) == pytest.approx((25e-9, 50e-9))
+    assert fit.trim_figures({-1: 75e-9, 0: 25e-9, 1: -25e-9}) == pytest.approx((25e-9, -50e-9))
+    with pytest.raises(fit.FitError):
+        fit.trim_figures({0: 25e-9, 1: 75e-9})
+
+
+@pytest.mark.parametrize("k", [2000.0, -500.0])
+def test_compression(k):
+    gain, offset, light = 0.999, 25e-9, 10e-6
+
+    def output(current):
+        return 2 * gain * current * (1 - k * current) + offset
+
+    found = fit.compression(output(0), output(light / 2), output(light), light)
+    assert found == pytest.approx(k, rel=1e-6)
+
+
+def test_compression_without_light_fails():
+    with pytest.raises(fit.FitError):
+        fit.compression(0.0, 0.0, 0.0, 10e-6)
+    with pytest.raises(fit.FitError):
+        fit.compression(0.0, 1e-5, 2e-5, 0.0)
+
+
+def test_wake_fit_recovers_time_constants():
+    bias_rise, signal_settle, level = 80e-9, 180e-9, 0.9
+    ready = bias_rise * math.log(10)
+    settled = fit.settle_time(bias_rise, level, signal_settle)
+    assert settled > ready + 4 * signal_settle
+    found_rise, found_settle = fit.fit_wake(ready, settled, level)
+    assert found_rise == pytest.approx(bias_rise, rel=1e-9)
+    assert found_settle == pytest.approx(signal_settle, rel=2e-3)
+
+
+def test_wake_out_of_order_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_wake(1e-6, 0.5e-6, 0.9)
+    with pytest.raises(fit.FitError):
+        fit.fit_wake(0.0, 1e-6, 0.9)
+
+
+# READING SIMULATION RESULTS
+def test_read_wrdata():
+    frequency, (single, double) = fit.read_wrdata(CASES / "model_ac_good.txt", 2)
+    assert len(frequency) == 17
+    assert np.allclose(single, 1 / (1 + 1j * frequency / 1e6))
+    assert np.allclose(double, 2 * single)
+
+
+@pytest.mark.parametrize("name", ["model_ac_garbled.txt", "model_ac_nan.txt", "model_ac_short.txt",
+                                  "model_ac_truncated.txt", "model_ac_empty.txt", "model_ac_absent.txt"])
+def test_bad_wrdata_fails(name):
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / name, 2)
+
+
+def test_wrong_vector_count_fails():
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / "model_ac_good.txt", 3)
+
+
+NAMES = ["zin_ohm", "code_zero_output_a", "lit_output_a"]
+
+
+def test_read_figures():
+    figures = fit.read_figures((CASES / "model_figures_good.txt").read_text(), "modelbench", NAMES)
+    assert figures == {"zin_ohm": 11.6295, "code_zero_output_a": 2.49921e-08, "lit_output_a": 2.001e-05}
+
+
+@pytest.mark.parametrize("name", ["model_figures_missing.txt", "model_figures_empty_value.txt",
+                                  "model_figures_twice.txt", "model_figures_nan.txt"])
+def test_bad_figures_fail(name):
+    with pytest.raises(fit.FitError):
+        fit.read_figures((CASES / name).read_text(), "modelbench", NAMES)
