@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl test func sim signoff layout rules crossings trim-process bias-range clean
+.PHONY: all ctrl check-ctrl ctrl-reset logic test func sim signoff layout rules crossings trim-process bias-range clean
 
 all: test
 
@@ -13,6 +13,14 @@ ctrl:
 
 check-ctrl:
 	$(PYTHON) scripts/ctrl_netlist.py --check
+
+ctrl-reset:
+	mkdir -p build/ctrl_reset
+	iverilog -g2012 -o build/ctrl_reset/ctrl_reset_tb.vvp benches/ctrl_reset_tb.sv cells/sial_ctrl.sv
+	vvp -n build/ctrl_reset/ctrl_reset_tb.vvp
+
+logic:
+	signoff sim $(CONFIG) logic --out build/sim_logic
 
 # TESTS
 test: check-ctrl
