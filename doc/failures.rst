@@ -165,3 +165,48 @@ step cured that sample but broke the zin and gain benches at slow_cold in the CI
 step size only moved the failure. Every simulation now runs with ngspice's ``rshunt=1e12``, a 1 Tohm path
 from each node to ground, and each of those cases runs through at 10 ns and at 5 ns with its figures
 unchanged to the fourth digit (zin at slow_cold 13.6504 against 13.6502 ohm). The power-up step is 10 ns.
+
+Verilog-A filters in OpenVAF
+----------------------------
+
+The first model used ``laplace_nd`` for the input impedance and the current gain, and OpenVAF crashed on it
+(a small test model did the same). Every filter is now a cascade of internal state nodes with ``ddt``, each
+holding a current as 1 V per uA so that the voltage tolerance stays near 1 pA. OpenVAF also refused a
+``(* units ... *)`` attribute after the parameter declaration, and one without a comma between its two
+entries. The attribute now comes before the ``parameter`` keyword, with a comma.
+
+Model fit against the transistors
+---------------------------------
+
+- With ``iph ... dc {light}`` the ``optran`` power-up ignored the light, so the 10 uA point of the model bench
+  read the dark offset (28.96 nA against 24.99 nA). The source now has ``dc {light} pwl(0 {light} 1 {light})``,
+  as the gain bench has.
+- A form with three zeros and four poles fitted the common-mode impedance only to 7.9 %, and the model read
+  11.21 ohm at 100 kHz against 11.63 ohm. The transistors have a pole-zero doublet near 0.28 and 0.38 MHz in
+  the common mode. With the doublet added to the common-mode impedance the model reads 11.60 ohm.
+- The model's power-down current read 0.0188 uA against 0.0169 uA at tt, because the leakage of the logic and
+  the pin drivers was counted once in the parameter and again in the model bench. A run of the logic alone is
+  now taken off the parameter.
+- The gain compression taken from the 10 kHz AC gain against one lit DC point came out at -7 per A, because
+  the AC-against-DC difference is as large as the effect. It is now taken from DC points at 0, 5 and 10 uA,
+  and reads +8.1 per A at tt.
+
+Logic bench
+-----------
+
+- A stand-in model written while the real one was not ready left inp with no DC path. ngspice then ran for
+  10 minutes and took 6.7 GB on 'singular matrix' before the run was stopped. The bench deck now carries
+  ``rshunt=1e12`` as every other deck does.
+- The first run with the real model wrote an 86 MB table (227,000 time points), because ngspice takes about
+  3000 steps per us once the clamps release (the model's 1 mohm port resistance against the 10 pF
+  photodiode). The trim windows were shortened from 2 us to 1 us.
+- The bench's own tests found two faults in it: the crossing search counted crossings before its start time,
+  and the trim checks read the pins exactly on a window edge. Both are fixed, the second with a 20 ns guard.
+
+OpenROAD flow of sial_ctrl
+--------------------------
+
+- The first timing script printed 0.0000 ns for every slack, because ``sta::worst_slack_cmd`` returns
+  seconds. It now uses ``worst_slack -max`` and ``-min``.
+- A 75 x 75 um block stopped at the stock power grid (PDN-0185, no room for the TopMetal1 straps). The block
+  is 140 x 140 um with a 100 um core for 15 cells, a size set by the stock grid.
