@@ -40,7 +40,8 @@ First plan
      - inp and inn stay clamped to vss and to each other until sial_bias raises ready; sial_ctrl releases the
        clamps on (not pd) and ready; the reference start is kicked.
      - wake bench with 10 uA of light at every corner, printing the peak of abs(v(inp) - v(inn)), v(vbn) and
-       the ready time beside wake_us
+       the ready time beside wake_us; logic bench (sial_ctrl around the model) with ready on time, ready late
+       and ready never rising
    * - 4
      - 30 mismatch samples at tt with 70 um2 NMOS and 40 um2 PMOS units give a CMRR sigma near 0.46 %, so the
        worst of 30 sits near 39 dB.
