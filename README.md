@@ -8,6 +8,8 @@ folded level shifter drains the signal current into a PMOS common-source device,
 output mirrors. No compensation capacitor is used. The macro has a self-biased reference with start-up and a ready
 flag, a signed 5-bit trim DAC, and a power-down pin.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ```
    trim4..trim0  pd                                  ready
         |        |     +-----------+  en, en_b, clamp  |
@@ -121,24 +123,52 @@ measures LU.b and the wide-line spacing rules of the specification on the GDS (`
 
 ![sial_mirror](doc/sial_mirror_layout.png)
 
+## Model
+
+model/sial_front.va is a Verilog-A model of the macro for OpenVAF, in continuous time only. It has the input
+impedance of each input in differential and common mode, the differential current gain with its poles and
+zeros, the common-mode path, the offset against the trim code with a step that follows the bias, the supply
+current, power-down and wake-up, and the ready and clamp pins. Its defaults are the tt values.
+
+The model bench (model/model_bench.py, a command bench of signoff/sial_front.toml) takes the parameters at each
+corner from transistor runs of the whole macro with a stiff current drive and no photodiode, then simulates
+the model with the 10 pF photodiode and compares its -3 dB bandwidth with a transistor run that has the
+photodiode (`bw_err_pct`). It prints every parameter it took, and the model's Zin, offset, trim step, wake-up
+time and power-down current beside the transistors'. model/fit.py does the fitting and has its own tests.
+
+## Control logic
+
+cells/sial_ctrl.sv is combinational. The logic bench (benches/logic.py) runs the RTL in ngspice through
+d_cosim with Icarus around the model. It checks all 32 trim codes against the model's step and sign, the
+forced levels in power-down for several trim patterns, and that the clamps release only after ready, also
+with ready late and never rising. It also runs the Icarus reset test (benches/ctrl_reset_tb.sv), which holds
+pd high with every other input unknown or floating and counts unknown outputs. flow/run_flow.py takes the
+block through the kit's stock OpenROAD flow against a 20 ns virtual clock, times the routed block at the slow
+and fast corners with a 5 % derate, and counts the violations after detailed routing.
+
 ## Running
 
 On a fresh machine with the tools below, from the project folder:
 
 ```
 make func     # the main job: the whole macro's func bench at tt (signoff sim signoff/sial_front.toml func --corner tt)
-make test     # the tests: the trim procedure's tests and the check that sial_ctrl.sp matches its RTL
+make test     # the tests of the trim procedure, the model fit, the logic and flow readers, the own rules, and the check that sial_ctrl.sp matches its RTL
 ```
 
 `make signoff` runs `signoff run signoff/sial_front.toml`, every bench at every corner with the mismatch samples.
 `make layout` and `make rules` draw the cores and measure the own rules. Outside CI, `make crossings` runs the
 short benches at the crossing corners into doc/crossings.rst, `make bias-range` sweeps the reference over
 every process, passives and temperature end, and `make trim-process` runs the trim bench with ff/bcs and
-ss/wcs at 27 C and 1.2 V.
+ss/wcs at 27 C and 1.2 V. `make model` compiles the Verilog-A model, `make logic` runs the logic bench,
+`make ctrl-reset` the reset test alone, and `make flow` the OpenROAD flow into build/flow. `make records`
+writes the long records into records/results.rst (the trim transfer over all 32 codes and the linearity
+on the model, and the noise spectrum from transistor `.noise`), and `make curves` draws the datasheet's
+curves into doc/curves/.
 
-The project needs ngspice 45 with the PSP OSDI models of the kit, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys with
-`read_slang`, KLayout with the kit's PCells, Python 3 with pytest and the klayout module, and `signoff`, the
-project's sign-off tool. Only a last line of SIGNOFF PASS
+The project needs ngspice 45 with the PSP OSDI models of the kit and d_cosim, the IHP SG13G2 kit under
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with `read_slang`, Icarus Verilog, OpenVAF, KLayout
+with the kit's PCells, Python 3 with numpy, pytest and the klayout module (matplotlib for `make records` and
+`make curves`), and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS
 from `signoff run` means the macro is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 The AC benches and the trim bench take their operating point from a transient power-up (ngspice `optran`), in a
@@ -147,7 +177,7 @@ reaches. signoff notes this under each such bench.
 
 ## CI
 
-`.ci/run` installs make, patch, rsync, pytest and the klayout Python module where they are missing, runs
+`.ci/run` installs make, patch, rsync, pytest, numpy and the klayout Python module where they are missing, runs
 `make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs
 `signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, and prints
 `signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 10 min 52 s
