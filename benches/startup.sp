@@ -37,8 +37,12 @@ let zero_tc_tt = 1.010e-6
 let dead_share = 0.3
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd)
 
+* Every transient steps at most 10 ns. A loop that starts late, from leakage near 0.92 V at
+* slow_cold, snaps from 10 to 90 % of its current in under 60 ns, and a 20 ns step across that
+* edge drove the Newton iteration to NaN, and every shorter retry stayed NaN.
+
 * 10 US SUPPLY RAMP
-tran 10n 30u 0 20n
+tran 10n 30u 0 10n
 let reference = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids])
 let zero_tc = abs(@n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids])
 meas tran final_slow avg reference from=28u to=30u
@@ -64,7 +68,7 @@ echo "zero_tc_ratio = $&zero_tc_ratio"
 alterparam ramp=100n
 reset
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd)
-tran 10n 15u 0 20n
+tran 10n 15u 0 10n
 let reference = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids])
 meas tran final_fast avg reference from=13u to=15u
 let error = abs(reference - final_fast) / final_fast
@@ -80,7 +84,7 @@ echo "settle_fast_ramp_us = $&settle_fast"
 alterparam pd_high=1
 reset
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd)
-tran 10n 15u 0 20n
+tran 10n 15u 0 10n
 let reference = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids])
 let pd_share = v(pd) / v(vdd)
 meas tran edge when pd_share = 0.5 fall=1
