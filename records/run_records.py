@@ -248,7 +248,14 @@ def main():
     arguments = parser.parse_args()
     simulations = not arguments.from_runs
 
-    run = f"make records on commit {commit()}"
+    # the commit is kept with the runs, so a redraw names the commit that was simulated
+    stamp = RUNS / "commit.txt"
+    if simulations:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(commit())
+    elif not stamp.exists():
+        raise RuntimeError("build/records holds no runs to redraw")
+    run = f"make records on commit {stamp.read_text().strip()}"
     sections = []
     try:
         sections.append(("Noise spectrum", "Input-referred photocurrent noise (pA/rtHz) from transistor .noise, "
@@ -275,7 +282,9 @@ def main():
         try:
             sections.append(("Linearity", "Differential output current against a DC photocurrent from 0 to 10 uA "
                              "on the model, at code 0 with the parameters of each corner. The gain is half the "
-                             "output at 10 uA over 10 uA, and the deviation is taken from the end-point line.",
+                             "output at 10 uA over 10 uA, and the deviation is taken from the end-point line. The model's "
+                             "compression is one quadratic term fitted to transistor DC points at 0, 5 and 10 uA, so "
+                             "this record is as good as that fit.",
                              linearity_record(osdi, parameters), "linearity.png"))
         except RuntimeError as error:
             sections.append(("Linearity", f"Failed: {error}", "", None))

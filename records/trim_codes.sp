@@ -17,6 +17,8 @@ xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
 set num_threads=1
 save i(vlp) i(vln)
 
+* The 10 ns power-up stopped at code 15 on 'timestep too small' at outp; 5 ns runs through.
+
 * CODE -16
 alterparam b4=1
 alterparam b3=0
@@ -24,7 +26,7 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=0
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_m16_na = $&offset"
@@ -36,7 +38,7 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=0
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_m8_na = $&offset"
@@ -48,7 +50,7 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_m1_na = $&offset"
@@ -60,7 +62,7 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=0
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_p0_na = $&offset"
@@ -72,7 +74,7 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=1
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_p1_na = $&offset"
@@ -84,7 +86,7 @@ alterparam b2=0
 alterparam b1=0
 alterparam b0=0
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_p8_na = $&offset"
@@ -96,7 +98,7 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let offset = (i(vlp) - i(vln)) * 1e9
 echo "offset_code_p15_na = $&offset"
