@@ -148,6 +148,15 @@ The first no-start-up patch tied alive high, which also removed the only pull on
 dead, sense floated near 0.38 V and ready was high, the clamps released the inputs with no DC path, and the
 run stopped at inp, which signoff counts as no catch. The patch now removes only the kick follower.
 
+With only the kick follower removed, the reference at slow_cold still started during the 10 us ramp, from
+leakage, once vdd reached about 0.92 V, and then snapped from 10 % to 90 % of its current in under 60 ns. The
+startup bench's 20 ns maximum step spanned that edge, the Newton iteration went to NaN on every retry
+(reported at inp), and the run stopped. Maximum steps from 5 to 30 ns other than 20 and 40 ns ran through, as
+did method=trap, so this is numerical and not a floating node. The bench now steps at most 10 ns in all three
+transients. The clean figures are unchanged to the fourth digit, and the faulted macro misses the row at tt
+(5.585 us) and at slow_cold (no start from the enable edge). At fast_hot leakage starts the loop within
+0.48 us, so the row is met there.
+
 Wire coupling in the drawn core
 -------------------------------
 
@@ -210,3 +219,11 @@ OpenROAD flow of sial_ctrl
   seconds. It now uses ``worst_slack -max`` and ``-min``.
 - A 75 x 75 um block stopped at the stock power grid (PDN-0185, no room for the TopMetal1 straps). The block
   is 140 x 140 um with a 100 um core for 15 cells, a size set by the stock grid.
+
+Transistor trim record at code 15
+---------------------------------
+
+The first ``make records`` run stopped at code 15 of the transistor trim points (records/trim_codes.sp,
+tt) with 'Transient op failed, timestep too small' at outp in the 10 ns power-up. The record now powers up
+in 5 ns steps at every code, as the trim bench already does after such a failure, and the seven codes read
+within 1.5 nA of the model.
