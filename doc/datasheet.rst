@@ -149,6 +149,11 @@ the supply current, both at 27 C and 1.2 V, dark. It scales the 50 nA step by th
 its nominal value, rounds the code that cancels the offset, and clips it to -16 and 15. A supply current
 outside half to twice nominal means a dead or broken bias, and no code is picked.
 
+The trim transfer below is the model over all 32 codes at each corner, with seven codes of the whole macro on
+transistors at tt, from ``make records`` (records/run_records.py, results in records/results.rst).
+
+.. image:: ../records/trim.png
+
 .. code-block:: none
 
    $ cat tests/cases/trim_good.txt
@@ -157,6 +162,76 @@ outside half to twice nominal means a dead or broken bias, and no code is picked
    $ python3 trim/sial_trim.py tests/cases/trim_good.txt
    code = -6
    predicted_na = 16.8
+
+Behavioural model
+-----------------
+
+model/sial_front.va is a Verilog-A model of the macro for OpenVAF, with the same pins as the analog part of
+the macro seen from sial_ctrl. Each input is a differential and a common-mode impedance whose rise with
+frequency follows the loops. The differential current gain has its poles and zeros, the common-mode input
+current reaches the output through a rising path, the offset follows the trim code, and the supply current,
+power-down, wake-up, ready and the clamps are included. The model bench of the sign-off run fits the
+parameters at each corner from transistor runs with a stiff drive and no photodiode, and then compares the
+model with the 10 pF photodiode against the transistors.
+
+The main parameters at tt, from ``signoff sim signoff/sial_front.toml model --corner tt`` run by
+``make records`` on commit b27e4c6 (extracted core and mirror):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value at tt
+     - Meaning
+   * - zin_dm_ohm
+     - 3.84 ohm
+     - differential-mode impedance of each input at low frequency
+   * - zin_dm_zero_hz
+     - 42.1 kHz
+     - where the differential impedance starts to rise
+   * - zin_cm_ohm
+     - 4.23 ohm
+     - common-mode impedance of each input at low frequency
+   * - gain_dc
+     - 0.99918
+     - (I(outp) - I(outn)) over (I(inp) - I(inn))
+   * - gain_pole_hz, gain_pole_q
+     - 8.90 MHz, 0.50
+     - low pole pair of the current gain
+   * - gain_zero_hz
+     - 24.1 MHz
+     - real zero of the current gain
+   * - cm_to_dm_at_100khz
+     - -9.83e-5
+     - differential output over the common-mode current into each input
+   * - offset_at_code_zero, trim_step
+     - 24.99 nA, 50.09 nA
+     - offset at code 0 and step per code, no mismatch
+   * - supply_current_a, supply_current_pd_a
+     - 223.1 uA, 15.1 nA
+     - supply current enabled and in power-down, without the logic
+   * - bias_rise_s, signal_settle_s
+     - 77.8 ns, 183 ns
+     - wake-up time constants of the bias and of the signal path
+
+In that run the model's bandwidth with the photodiode was 11.010 MHz against 11.012 MHz for the transistors,
+its Zin at 100 kHz 11.60 ohm against 11.63 ohm, and its wake-up 1.033 us against 1.036 us. The model is a
+small-signal model about the dark operating point, and the photocurrent enters only through one compression
+term. Its noise is not modelled.
+
+Control logic
+-------------
+
+sial_ctrl is combinational and is mapped onto the kit's standard cells (15 cells). It drives en and en_b
+from pd, releases the clamps on (not pd) and ready, and sets the trim selects from the code with the MSB
+inverted. In power-down every output rests at a fixed level whatever the trim pins hold. The block goes
+through the kit's stock OpenROAD flow to a routed 140 x 140 um layout, timed against a 20 ns virtual clock
+with 30 % input and output delays.
+
+.. image:: sial_ctrl_layout.png
+   :width: 30%
+
+The routed control block, drawn by layout/render.py (``make flow-picture``).
 
 Curves
 ------

@@ -103,13 +103,23 @@ def table(values_path, run):
     return "\n".join(lines)
 
 
+BEGIN = ".. BEGIN GENERATED TABLE"
+END = ".. END GENERATED TABLE"
+
+
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="write the electrical characteristics into the datasheet")
     parser.add_argument("values", help="spec/values.csv of a signoff run of signoff/sial_front.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet_table.rst"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
     arguments = parser.parse_args()
-    Path(arguments.out).write_text(table(arguments.values, arguments.run))
+    path = Path(arguments.datasheet)
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise SystemExit(f"{path} needs exactly one pair of generated-table markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(f"{head}{BEGIN}\n\n{table(arguments.values, arguments.run)}\n{END}{tail}")
     return 0
 
 

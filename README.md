@@ -146,6 +146,23 @@ pd high with every other input unknown or floating and counts unknown outputs. f
 block through the kit's stock OpenROAD flow against a 20 ns virtual clock, times the routed block at the slow
 and fast corners with a 5 % derate, and counts the violations after detailed routing.
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy, and each must make its row fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| swapped_outputs.patch | the mirror block's outputs wired to the opposite pins | function_typical (sial_front) |
+| no_startup.patch | the reference's kick follower left out | startup (sial_front), at tt and slow_cold |
+| dac_msb_short.patch | the trim DAC's MSB source drawn at the bit-3 size | offset (sial_front) |
+| msb_uninverted.patch | the MSB of the trim code left uninverted in sial_ctrl | logic_bench (sial_front) |
+| dummies_on_signal_nets.patch | the drawn end dummies keep the signal nets of the device beside them | LVS (sial_mirror) |
+| sparse_ties.patch | substrate and well ties every 250 um along a row | LU.b of rules/own_rules.py (sial_mirror) |
+
+The short MSB also moves the model's parameters: in the model bench at tt on a patched copy the transistors'
+trim step read -150.59 nA and the offset at code 0 -175.7 nA, against 50.09 nA and 24.99 nA on the clean
+macro, and the model followed them.
+
 ## Running
 
 On a fresh machine with the tools below, from the project folder:
