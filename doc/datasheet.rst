@@ -175,7 +175,7 @@ parameters at each corner from transistor runs with a stiff drive and no photodi
 model with the 10 pF photodiode against the transistors.
 
 The main parameters at tt, from ``signoff sim signoff/sial_front.toml model --corner tt`` run by
-``make records`` on commit b27e4c6 (extracted core and mirror):
+``make records`` on commit 43030db (extracted core and mirror):
 
 .. list-table::
    :header-rows: 1
