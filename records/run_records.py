@@ -18,6 +18,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 VDD = {"tt": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}
 MODEL_SOURCE = ROOT / "model" / "sial_front.va"
 NOISE_POINTS_HZ = (1e3, 1e4, 1e5, 1e6, 1e7)
+RUN = {"words": ""}
 
 
 def commit():
@@ -59,7 +60,8 @@ def noise_record(simulations):
     axes.set_title("Input-referred photocurrent noise, .noise, extracted core")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(HERE / "noise.png", dpi=100)
     plt.close(figure)
 
@@ -172,7 +174,8 @@ def trim_record(osdi, parameters_by_corner, transistor_points):
     axes.set_title("Trim transfer, dark, no mismatch")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(HERE / "trim.png", dpi=100)
     plt.close(figure)
 
@@ -215,7 +218,8 @@ def linearity_record(osdi, parameters_by_corner):
     axes.set_title("Output against photocurrent, model fitted to the transistors")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(HERE / "linearity.png", dpi=100)
     plt.close(figure)
     return table(["Corner", "Gain at 10 uA", "Largest deviation (% of full scale)"], rows)
@@ -256,6 +260,7 @@ def main():
     elif not stamp.exists():
         raise RuntimeError("build/records holds no runs to redraw")
     run = f"make records on commit {stamp.read_text().strip()}"
+    RUN["words"] = run
     sections = []
     try:
         sections.append(("Noise spectrum", "Input-referred photocurrent noise (pA/rtHz) from transistor .noise, "
