@@ -18,6 +18,7 @@ SOURCES = {
     "flow_violations": "routed layout",
 }
 DEFAULT_SOURCE = "transistors, extracted core and mirror"
+NO_CORNER = {"logic_bench", "logic_reset", "flow_setup", "flow_hold", "flow_violations"}
 
 
 def read_values(path):
@@ -96,7 +97,7 @@ def table(values_path, run):
             f"     - {high}",
             f"     - {unit}",
             f"     - {limit_text(spec)}",
-            f"     - {where_text(values) if values else 'not measured'}",
+            f"     - {'none, listed at tt' if spec['name'] in NO_CORNER else where_text(values) if values else 'not measured'}",
             f"     - {SOURCES.get(spec['name'], DEFAULT_SOURCE)}",
         ]
     lines += ["", f"Run: {run}.", ""]

@@ -31,13 +31,13 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table is `spec/table.md` of the sign-off run made by `.ci/run` in a clean clone on 2026-12-24 (signoff
-1.6c, commit "List the no-start-up fault as open while its slow_cold run stops"). sial_core and sial_mirror
-are simulated from their drawn layout, extracted with capacitance, and the other blocks from their schematics;
-signoff words each status "on the schematic" while any block is undrawn. So zin, bandwidth and peaking are
-met on the extracted core. "Where" is the corner of the worst figure. Mismatch rows are 30 fixed-seed samples
-at tt. zin, gain and cmrr run both dark and with 10 uA of DC photocurrent, and the loop rows judge every
-margin printed: differential and common mode, dark and lit. The model, logic and flow rows have no bench
-yet.
+1.6c, commit "Name the run under each record plot"). sial_core and sial_mirror are simulated from their drawn
+layout, extracted with capacitance, and the other blocks from their schematics; signoff words each status "on
+the schematic" while any block is undrawn. So zin, bandwidth and peaking are met on the extracted core. "Where"
+is the corner of the worst figure. Mismatch rows are 30 fixed-seed samples at tt. zin, gain and cmrr run both
+dark and with 10 uA of DC photocurrent, and the loop rows judge every margin printed: differential and common
+mode, dark and lit. The model row is judged at every corner, and the logic and flow rows, which simulate no
+kit corner, at tt. All three configurations ended SIGNOFF PASS in that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,15 +55,17 @@ yet.
 | Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 0.99247 |  | fast_hot | 0.99247 | 1.0067 | met on the schematic |
 | Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 48.805 | deg | slow_cold | 48.805 | 108.4 | met on the schematic |
 | Phase margin of the shunt loop, 10 pF source | at least 45 | 52.035 | deg | fast_hot | 52.035 | 80.227 | met on the schematic |
-| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0.22261 | us | slow_cold | 0.1936 | 0.22261 | met on the schematic |
-| Verilog-A model against the transistors on -3 dB bandwidth | at most 15 |  | % |  |  |  | not measured |
-| Checks failed by the self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs in power-down, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0.22262 | us | slow_cold | 0.19357 | 0.22262 | met on the schematic |
+| Verilog-A model against the transistors on -3 dB bandwidth | at most 15 | 0.034 | % | fast_hot | 0.009 | 0.034 | met on the schematic |
+| Checks failed by the self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs in power-down, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners | at least 0 | 7.1389 | ns | tt | 7.1389 | 7.1389 | met |
+| Worst hold slack, slow and fast corners | at least 0 | 0.1376 | ns | tt | 0.1376 | 0.1376 | met |
+| Routing and DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-Every transistor row is met at the three CI corners. The lit CMRR meets the row with 1.6 dB to spare, short of
+Every transistor row is met at the three CI corners. The model's bandwidth is within 0.034 % of the
+transistors' at every corner, the logic bench makes 306 checks with none failed, and the routed control block
+has 7.14 ns of setup slack, 0.138 ns of hold slack and no violation. The lit CMRR meets the row with 1.6 dB to spare, short of
 the 43 dB aim. Outside CI the bias range and the crossings are not closed: the reference spans 0.453 to 1.699
 of tt over process, passives and temperature, and the crossings where it is far from tt miss Zin, function,
 the margins or the overshoot aim (doc/crossings.rst). Each open item is on `signoff/pending`, and
@@ -197,6 +199,7 @@ reaches. signoff notes this under each such bench.
 `.ci/run` installs make, patch, rsync, pytest, numpy and the klayout Python module where they are missing, runs
 `make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs
 `signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, and prints
-`signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 10 min 52 s
-of wall time (60 min of CPU) on 2026-12-24: SIGNOFF PASS for both drawn blocks and SIGNOFF OPEN for the macro. Every simulation runs with ngspice's `rshunt=1e12`, because the extracted blocks otherwise
-stopped some power-ups on 'timestep too small' (design failures notes, "Power-up of the extracted blocks").
+`signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 18 min of
+wall time on 2026-12-24, and all three configurations ended SIGNOFF PASS. Every simulation runs with ngspice's
+`rshunt=1e12`, because the extracted blocks otherwise stopped some power-ups on 'timestep too small' (design
+failures notes, "Power-up of the extracted blocks").
