@@ -35,6 +35,15 @@ def simulate(bench, corner, out):
         raise RuntimeError(f"{bench} at {corner} failed")
 
 
+def finish(figure, axes, name, which="major"):
+    axes.grid(True, which=which, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(HERE / name, dpi=100)
+    plt.close(figure)
+
+
 def load(path, columns):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
@@ -58,12 +67,7 @@ def noise_record(simulations):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (pA/rtHz)")
     axes.set_title("Input-referred photocurrent noise, .noise, extracted core")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(HERE / "noise.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "noise.png", which="both")
 
     rows = []
     for corner, data in spectra.items():
@@ -172,12 +176,7 @@ def trim_record(osdi, parameters_by_corner, transistor_points):
     axes.set_xlabel("trim code c")
     axes.set_ylabel("I(outp) - I(outn) (nA)")
     axes.set_title("Trim transfer, dark, no mismatch")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(HERE / "trim.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "trim.png")
 
     rows = []
     for corner, data in curves.items():
@@ -216,12 +215,7 @@ def linearity_record(osdi, parameters_by_corner):
     axes.set_xlabel("photocurrent (uA)")
     axes.set_ylabel("deviation from end-point line (% of full scale)")
     axes.set_title("Output against photocurrent, model fitted to the transistors")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, RUN["words"], fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(HERE / "linearity.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "linearity.png")
     return table(["Corner", "Gain at 10 uA", "Largest deviation (% of full scale)"], rows)
 
 

@@ -54,36 +54,37 @@ def finish(figure, axes, name, run):
     print(f"wrote doc/curves/{name}")
 
 
-def gain_curves(run):
+def frequency_curves(kind, plot, ylabel, title):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         for light, style in (("dark", "-"), ("lit", "--")):
-            data = table("curve_gain", corner, f"gain_{light}.txt")
-            axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), style, color=colour,
-                          label=f"{corner}, {'dark' if light == 'dark' else '10 uA'}")
-    axes.set_ylim(-20, 3)
-    axes.axhline(-3, color="0.6", linewidth=0.6)
+            data = table("curve_gain", corner, f"{kind}_{light}.txt")
+            plot(axes, data[:, 0], data[:, 1], style, color=colour,
+                 label=f"{corner}, {'dark' if light == 'dark' else '10 uA'}")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("current gain (dB)")
-    axes.set_title("Differential current gain, 10 pF photodiode, extracted core")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
+    return figure, axes
+
+
+def gain_curves(run):
+    def plot(axes, frequency, gain, *style, **keys):
+        axes.semilogx(frequency, 20 * np.log10(gain), *style, **keys)
+    figure, axes = frequency_curves("gain", plot, "current gain (dB)",
+                                    "Differential current gain, 10 pF photodiode, extracted core")
+    axes.set_ylim(-20, 3)
+    axes.axhline(-3, color="0.6", linewidth=0.6)
     finish(figure, axes, "gain.png", run)
 
 
 def zin_curves(run):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
-        for light, style in (("dark", "-"), ("lit", "--")):
-            data = table("curve_gain", corner, f"zin_{light}.txt")
-            axes.loglog(data[:, 0], data[:, 1], style, color=colour,
-                        label=f"{corner}, {'dark' if light == 'dark' else '10 uA'}")
+    def plot(axes, frequency, impedance, *style, **keys):
+        axes.loglog(frequency, impedance, *style, **keys)
+    figure, axes = frequency_curves("zin", plot, "|Zin| of inp (ohm)",
+                                    "Input impedance of one input, extracted core")
     axes.axhline(25, color="0.6", linewidth=0.6)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zin| of inp (ohm)")
-    axes.set_title("Input impedance of one input, extracted core")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
     finish(figure, axes, "zin.png", run)
 
 
@@ -126,11 +127,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot-only", action="store_true", help="draw from the runs already in build/curves")
     arguments = parser.parse_args()
+    # the commit is kept with the runs, so a redraw names the commit that was simulated
+    stamp = RUNS / "commit.txt"
     if not arguments.plot_only:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(commit())
         for bench, corner, samples in SIMULATIONS:
             simulate(bench, corner, samples)
+    elif not stamp.exists():
+        raise RuntimeError("build/curves holds no runs to redraw")
 
-    run = f"make curves (signoff sim {CONFIG}) on commit {commit()}"
+    run = f"make curves (signoff sim {CONFIG}) on commit {stamp.read_text().strip()}"
     gain_curves(run)
     zin_curves(run)
     cmrr_curves(run)
