@@ -11,6 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from run_stamp import simulated_commit  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 CONFIG = "records/records.toml"
 RUNS = ROOT / "build" / "records"
@@ -19,13 +22,6 @@ VDD = {"tt": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}
 MODEL_SOURCE = ROOT / "model" / "sial_front.va"
 NOISE_POINTS_HZ = (1e3, 1e4, 1e5, 1e6, 1e7)
 RUN = {"words": ""}
-
-
-def commit():
-    said = subprocess.run(["git", "log", "-1", "--format=%h %s"], cwd=ROOT, capture_output=True, text=True)
-    if said.returncode != 0:
-        raise RuntimeError("git log failed")
-    return said.stdout.strip()
 
 
 def simulate(bench, corner, out):
@@ -246,14 +242,7 @@ def main():
     arguments = parser.parse_args()
     simulations = not arguments.from_runs
 
-    # the commit is kept with the runs, so a redraw names the commit that was simulated
-    stamp = RUNS / "commit.txt"
-    if simulations:
-        RUNS.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(commit())
-    elif not stamp.exists():
-        raise RuntimeError("build/records holds no runs to redraw")
-    run = f"make records on commit {stamp.read_text().strip()}"
+    run = f"make records on commit {simulated_commit(RUNS, simulations)}"
     RUN["words"] = run
     sections = []
     try:

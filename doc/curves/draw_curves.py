@@ -10,6 +10,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+from run_stamp import simulated_commit  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 CONFIG = "doc/curves/curves.toml"
 RUNS = ROOT / "build" / "curves"
@@ -19,13 +22,6 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 SIMULATIONS = [("curve_gain", corner, 0) for corner in CORNERS] + \
               [("curve_wake", corner, 0) for corner in CORNERS] + \
               [("curve_cmrr", "tt", 30)]
-
-
-def commit():
-    said = subprocess.run(["git", "log", "-1", "--format=%h %s"], cwd=ROOT, capture_output=True, text=True)
-    if said.returncode != 0:
-        raise RuntimeError("git log failed")
-    return said.stdout.strip()
 
 
 def simulate(bench, corner, samples):
@@ -127,17 +123,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot-only", action="store_true", help="draw from the runs already in build/curves")
     arguments = parser.parse_args()
-    # the commit is kept with the runs, so a redraw names the commit that was simulated
-    stamp = RUNS / "commit.txt"
+    simulated = simulated_commit(RUNS, not arguments.plot_only)
     if not arguments.plot_only:
-        RUNS.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(commit())
         for bench, corner, samples in SIMULATIONS:
             simulate(bench, corner, samples)
-    elif not stamp.exists():
-        raise RuntimeError("build/curves holds no runs to redraw")
 
-    run = f"make curves (signoff sim {CONFIG}) on commit {stamp.read_text().strip()}"
+    run = f"make curves (signoff sim {CONFIG}) on commit {simulated}"
     gain_curves(run)
     zin_curves(run)
     cmrr_curves(run)
