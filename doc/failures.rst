@@ -227,3 +227,13 @@ The first ``make records`` run stopped at code 15 of the transistor trim points 
 tt) with 'Transient op failed, timestep too small' at outp in the 10 ns power-up. The record now powers up
 in 5 ns steps at every code, as the trim bench already does after such a failure, and the seven codes read
 within 1.5 nA of the model.
+
+Trim at the process ends, rerun
+-------------------------------
+
+``make trim-process`` on the current design (commit 0014524, 27 C, 1.2 V, 30 samples each) gave a worst
+trimmed offset of 98.5 nA with ff devices and bcs passives and 53.0 nA with ss devices and wcs passives,
+against 63.1 nA and 34.9 nA on the earlier cut. The trim procedure scales the 50 nA step by the supply
+current, which reads 244 to 275 uA at ff/bcs against 224.7 uA nominal, while the DAC's l=10u units move
+further than that, so samples far from code 0 are left with up to about 8 nA per code. No fix is built.
+The row is met at tt, and the case stays on the pending list as dac_step_tracking.
