@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= func
 PYTHON ?= python3
 
-.PHONY: all ctrl check-ctrl ctrl-reset logic test model func sim signoff layout rules flow flow-picture crossings trim-process bias-range curves records clean
+.PHONY: all ctrl check-ctrl ctrl-reset logic test model func sim signoff layout rules flow flow-picture crossings bias-window trim-process bias-range curves records clean
 
 all: test
 
@@ -74,6 +74,10 @@ trim-process:
 
 bias-range:
 	$(PYTHON) scripts/bias_range.py
+
+# zin, func and startup with the reference resistor scaled in copies under build/bias_window
+bias-window: layout
+	$(PYTHON) scripts/bias_window.py
 
 # Long records on the model and from transistor .noise, into records/results.rst
 records:
