@@ -11,37 +11,15 @@ HIGH = 1.4
 FIGURES = ("bias_ratio", "zero_tc_ratio", "ref_v")
 CI_CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# CROSSINGS
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typ", "bcs", "wcs")
-TEMPERATURES = ((-20, "m20"), (85, "85"))
-SUPPLIES = ((1.08, "1v08"), (1.32, "1v32"))
-
-
-def crossings():
-    """Every process, passive corner, temperature end and supply end, as signoff corner tables."""
-    corners = []
-    for process in PROCESSES:
-        for passives in PASSIVES:
-            for temperature, temperature_tag in TEMPERATURES:
-                for supply, supply_tag in SUPPLIES:
-                    corner = {"name": f"{process}_{passives}_{temperature_tag}_{supply_tag}",
-                              "process": process, "vdd": supply, "temp": temperature}
-                    if passives != "typ":
-                        corner.update(res=passives, cap=passives, hbt=passives)
-                    corners.append(corner)
-    return corners
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from combinations import every_combination, toml_corners  # noqa: E402
 
 
 def configuration(corners):
     lines = ['include = "signoff/sial_front.toml"', "",
              "[[bench]]", 'name = "bias_range"', 'deck = "benches/bias_range.sp"', "",
              "[[bench]]", 'name = "plain_op"', 'deck = "benches/plain_op.sp"']
-    for corner in corners:
-        lines += ["", "[[corner]]"]
-        for key, value in corner.items():
-            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + toml_corners(corners)) + "\n"
 
 
 def parse(output, bench):
@@ -95,7 +73,7 @@ def main():
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    generated = crossings()
+    generated = every_combination()
     config = out / "crossings.toml"
     config.write_text(configuration(generated))
 
