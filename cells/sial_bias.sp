@@ -17,7 +17,10 @@ xpm2 rdrive pgate vdd vdd sg13_lv_pmos w=2u l=1u      ; mirror cell
 * xma1 short of half the mirror current, so they count as dead at any supply level.
 xalive dead pgate vdd vdd sg13_lv_pmos w=1u l=1u       ; half cell, 0.6 uA
 xdetect dead rp vss vss sg13_lv_nmos w=6u l=2u         ; copy of xma1
-xweak dead vss vdd vdd sg13_lv_pmos w=0.15u l=20u      ; rail-held pull-up, small gate to follow a fast ramp
+xweak1 dead vss weak1 vdd sg13_lv_pmos w=0.15u l=20u   ; rail-held pull-up, four in series so that it stays
+xweak2 weak1 vss weak2 vdd sg13_lv_pmos w=0.15u l=20u  ; well below the half cell at ff and 1.32 V, small
+xweak3 weak2 vss weak3 vdd sg13_lv_pmos w=0.15u l=20u  ; gates to follow a fast ramp
+xweak4 weak3 vss vdd vdd sg13_lv_pmos w=0.15u l=20u    ; series unit
 xaliven alive dead vss vss sg13_lv_nmos w=0.5u l=4u    ; long, its gate holds the kick until pgate has followed
 xalivep alive dead vdd vdd sg13_lv_pmos w=1u l=4u      ; long, gate load on dead
 xkickn kick alive vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
@@ -73,8 +76,9 @@ xpd4 vbp vbp pdiode3 vdd sg13_lv_pmos w=10u l=2u      ; unit
 
 * PRECHARGE
 * vbp gets about 20 uA and vcg 10 uA, each into a switched copy of its own diode, so the line
-* lands near its final level. vbn gets a 20 uA source only: any part of the precharge left on
-* raises vbn and so keeps the replica satisfied, which leaves no half-on state. The switches
+* lands near its final level. vbn gets a 20 uA source only and overshoots until ready rises. A
+* switched copy of the vbn diode removed that overshoot but delayed ready and doubled the output
+* spike at the clamp release, because the sp sinks then pull sp down more slowly. The switches
 * open when ready rises; park closes the parking devices a few ns later, so they never pull
 * on pgate or vcg through a switch that is still open.
 xnpre vbn npre_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=16   ; 16 mirror cells, 20 uA
@@ -121,12 +125,19 @@ xsref2 sense pgate sref vdd sg13_lv_pmos w=1.8u l=1u  ; in series, halves it
 xsenseup sense alive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds sense high until the reference runs
 xi1n settled sense vss vss sg13_lv_nmos w=0.3u l=0.5u  ; long, slow input edge
 xi1p settled sense vdd vdd sg13_lv_pmos w=0.6u l=0.5u  ; long, slow input edge
-xi2n waiting settled vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xi2p waiting settled vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum
-xnor1 ready waiting vss vss sg13_lv_nmos w=0.5u l=0.13u   ; ready also waits for alive
-xnor2 ready kick vss vss sg13_lv_nmos w=0.5u l=0.13u      ; minimum
-xnor3 nor waiting vdd vdd sg13_lv_pmos w=1u l=0.13u       ; minimum
-xnor4 ready kick nor vdd sg13_lv_pmos w=1u l=0.13u        ; minimum
+
+* READY LATCH
+* ready is set the first time the replica reaches 90 % and is cleared only by en_b, so the precharge
+* runs once per wake-up. Without the latch the end of the precharge disturbed pgate and vbn, sense
+* rose again and restarted it, and at fast devices with wcs passives in the cold ready chattered.
+xw1 waiting settled vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum
+xw2 waiting ready vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum
+xw3 wmid settled vdd vdd sg13_lv_pmos w=2u l=0.13u        ; two in series
+xw4 waiting ready wmid vdd sg13_lv_pmos w=2u l=0.13u      ; two in series
+xl1 ready en_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; minimum
+xl2 ready waiting vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum
+xl3 lmid en_b vdd vdd sg13_lv_pmos w=2u l=0.13u           ; two in series
+xl4 ready waiting lmid vdd sg13_lv_pmos w=2u l=0.13u      ; two in series
 
 * PRECHARGE CONTROL
 * Gated with en so that every precharge switch is open in power-down.
