@@ -237,3 +237,27 @@ against 63.1 nA and 34.9 nA on the earlier cut. The trim procedure scales the 50
 current, which reads 244 to 275 uA at ff/bcs against 224.7 uA nominal, while the DAC's l=10u units move
 further than that, so samples far from code 0 are left with up to about 8 nA per code. No fix is built.
 The row is met at tt, and the case stays on the pending list as dac_step_tracking.
+
+Ready chatter at fast devices in the cold
+-----------------------------------------
+
+At ff devices, wcs passives, -20 C and 1.32 V the macro never powered up. In the wake bench (``signoff sim``
+of a configuration with that combination) ready toggled every few tens of ns from 0.3 us after the pd edge,
+the supply current swung between 15 and 390 uA, and the run stopped on 'timestep too small' at outp near
+10 us. The startup bench ran for 13 minutes and stopped the same way. Two faults acted together:
+
+- The ready detector had no memory. The end of the precharge disturbed pgate and vbn, sense rose again, and
+  the precharge restarted.
+- The start-up detector was marginal there. The reference runs at 0.66 of tt, while the rail-held pull-up on
+  dead (one 0.15/20 um PMOS with its gate at vss) grows at fast devices and 1.32 V, so dead sat at 0.5 V and
+  every disturbance raised kick. A latch reset by kick chattered just the same.
+
+ready is now a latch set by the replica and cleared only by en_b, so the precharge runs once per wake-up, and
+the pull-up is four such devices in series. dead now settles at 0.06 V there. The wake bench powers up at that
+combination in 1.17 us and the startup bench settles in 0.5 us.
+
+A switched copy of the vbn diode was also tried, so that vbn would land on its level without overshoot. The
+sinks then read 103 % at ready instead of 191 %, but ready came 0.2 us later, the output spike at the clamp
+release grew from 1.29 to 2.41 times the final value at tt, and the fast_hot wake run stopped on 'timestep
+too small' at outp at the release. The sp sinks pull sp down more slowly without the overshoot. It was taken
+out again.
