@@ -261,3 +261,11 @@ sinks then read 103 % at ready instead of 191 %, but ready came 0.2 us later, th
 release grew from 1.29 to 2.41 times the final value at tt, and the fast_hot wake run stopped on 'timestep
 too small' at outp at the release. The sp sinks pull sp down more slowly without the overshoot. It was taken
 out again.
+
+Wake-up step setting at fast_hot
+--------------------------------
+
+Before the ready latch, the fast_hot wake-up with 10 uA stopped on 'timestep too small' for some maximum steps
+of the wake bench. With the latch, copies of the wake bench with maximum steps of 5, 10, 20 and 40 ns all ran
+through at fast_hot (``signoff sim ... wake --corner fast_hot`` in copies under build/, commit ffdd72b), with
+wake-up from 0.979 to 0.994 us and the output peak at 1.32 to 1.47 times its final value.
