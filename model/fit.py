@@ -231,6 +231,19 @@ def fit_sections(frequency, response, doublet=False):
     return sections, float(error)
 
 
+def fit_sections_with_doublet(frequency, response):
+    """fit_sections with the doublet, or, where that fit puts a pole in the right half plane, the plain
+    form with the doublet's zero on its pole, so that it cancels."""
+    try:
+        return fit_sections(frequency, response, doublet=True)
+    except FitError as error:
+        if "right half plane" not in str(error):
+            raise
+    sections, error = fit_sections(frequency, response)
+    sections["doublet_zero_hz"] = sections["doublet_pole_hz"] = sections["pole_hz"]
+    return sections, error
+
+
 def fit_cm_path(frequency, response, top_hz=10e6):
     """Signed value at 100 kHz and pole (Hz) of k (s / w100) / (1 + s / wc), the model's common-mode
     path, fitted to the common-mode to differential transfer up to top_hz."""

@@ -23,7 +23,12 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted du
 
 # Every operating point comes from powering up in a fresh circuit, because a plain op of the macro
 # can land in a state that the powered-up macro never reaches.
-POWER_UP = "optran 1 0 0 10n 8u 4u"
+POWER_UP = "optran 1 0 0 {step}n 8u 4u"
+
+# At ff devices, wcs passives, -20 C and 1.32 V the stiff-drive power-up stops on 'timestep too small'
+# with 10 ns steps and runs through with 5 ns, as some trim samples do. A deck is run again with the
+# finer step only after such a failure.
+POWER_UP_STEPS_NS = (10, 5)
 
 # the two parameters whose names the interface fixes get their unit when printed
 PRINTED = {"trim_step": "trim_step_a", "offset_at_code_zero": "offset_at_code_zero_a"}
@@ -46,7 +51,7 @@ nmodel vdd vss inp inn outp outn en en_b clamp clamp_b sel4 sel3 sel2 sel1 sel0
 .ends sial_front_macro
 """
 
-STIFF_CONTROL = f"""\
+STIFF_CONTROL = """\
 .param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0 dm=1 cm=0
 iph inn inp dc 0 ac {{dm}}
 icmp 0 inp dc 0 ac {{cm}}
@@ -54,13 +59,13 @@ icmn 0 inn dc 0 ac {{cm}}
 .control
 set num_threads=1
 save v(inp) v(inn) i(vlp) i(vln)
-{POWER_UP}
+{power_up}
 ac dec 40 10k 100meg
 wrdata stiff_dm.txt v(inp) v(inn) i(vlp) i(vln)
 alterparam dm=0
 alterparam cm=1
 reset
-{POWER_UP}
+{power_up}
 ac dec 40 10k 100meg
 wrdata stiff_cm.txt v(inp) v(inn) i(vlp) i(vln)
 .endc
@@ -202,6 +207,18 @@ def run(folder, path):
     return result.stdout
 
 
+def run_powering_up(folder, name, body, includes):
+    """Build and run a deck whose body takes power_up, with the finer power-up step after a stiff failure."""
+    for step in POWER_UP_STEPS_NS:
+        power_up = POWER_UP.format(step=step)
+        try:
+            return run(folder, deck(folder, name, "sial_front", body(power_up), includes))
+        except fit.FitError as error:
+            if "timestep too small" not in str(error).lower() or step == POWER_UP_STEPS_NS[-1]:
+                raise
+            print(f"{name}: power-up in {step} ns steps stopped, trying again in finer steps")
+
+
 def source_cases(power_up):
     cases = []
     for code, bits in CODES.items():
@@ -240,7 +257,8 @@ def main():
     wake_pins = [ROOT / "benches" / "lib" / "pins_static.sp"]
 
     # TRANSISTORS, STIFF DRIVE
-    run(folder, deck(folder, "stiff", "sial_front", STIFF_CONTROL, [ROOT / "cells" / "sial_front.sp", *static]))
+    run_powering_up(folder, "stiff", lambda power_up: STIFF_CONTROL.format(power_up=power_up),
+                    [ROOT / "cells" / "sial_front.sp", *static])
     frequency, (vp, vn, outp, outn) = fit.read_wrdata(folder / "stiff_dm.txt", 4)
     cm_frequency, (cm_vp, cm_vn, cm_outp, cm_outn) = fit.read_wrdata(folder / "stiff_cm.txt", 4)
     impedance_dm = (vp - vn) / 2
@@ -248,15 +266,16 @@ def main():
     impedance_cm = (cm_vp + cm_vn) / 2
     cm_to_dm = cm_outp - cm_outn
     zdm, zdm_error = fit.fit_sections(frequency, impedance_dm)
-    zcm, zcm_error = fit.fit_sections(cm_frequency, impedance_cm, doublet=True)
+    zcm, zcm_error = fit.fit_sections_with_doublet(cm_frequency, impedance_cm)
     gain_sections, gain_error = fit.fit_sections(frequency, gain)
     cm_at_100k, cm_pole = fit.fit_cm_path(cm_frequency, cm_to_dm)
 
     # TRANSISTORS, PHOTODIODE, TRIM CODES AND LIGHT
-    body = SOURCE_CONTROL.format(osdi="", power_up=POWER_UP, prefix="transistor", mark=MARK,
-                                 cases=source_cases(POWER_UP))
-    output = run(folder, deck(folder, "transistor_source", "sial_front", body,
-                              [ROOT / "cells" / "sial_front.sp", photodiode, *static]))
+    def transistor_body(power_up):
+        return SOURCE_CONTROL.format(osdi="", power_up=power_up, prefix="transistor", mark=MARK,
+                                     cases=source_cases(power_up))
+    output = run_powering_up(folder, "transistor_source", transistor_body,
+                             [ROOT / "cells" / "sial_front.sp", photodiode, *static])
     transistor = source_figures(folder, "transistor", output)
 
     # TRANSISTORS, WAKE-UP

@@ -232,3 +232,33 @@ def test_read_figures():
 def test_bad_figures_fail(name):
     with pytest.raises(fit.FitError):
         fit.read_figures((CASES / name).read_text(), "modelbench", NAMES)
+
+
+# DOUBLET FALLBACK
+def near_cancelling_right_pair(frequency, zero_hz=97e6, pole_hz=89e6):
+    s = 2j * math.pi * np.asarray(frequency, float)
+    return (1 - s / (2 * math.pi * zero_hz)) / (1 - s / (2 * math.pi * pole_hz))
+
+
+def test_doublet_fit_falls_back_to_a_cancelled_doublet():
+    # a nearly cancelling right-half-plane pair near 90 MHz, as the common-mode impedance gave at ff
+    # devices, wcs passives, -20 C and 1.32 V
+    response = fit.evaluate_sections(IMPEDANCE_CM, FREQUENCY) * near_cancelling_right_pair(FREQUENCY)
+    with pytest.raises(fit.FitError, match="right half plane"):
+        fit.fit_sections(FREQUENCY, response, doublet=True)
+    sections, error = fit.fit_sections_with_doublet(FREQUENCY, response)
+    assert error < 0.15
+    assert sections["doublet_zero_hz"] == sections["doublet_pole_hz"] == sections["pole_hz"]
+    assert sections["dc"] == pytest.approx(IMPEDANCE_CM["dc"], rel=0.05)
+
+
+def test_doublet_fit_keeps_a_good_doublet():
+    response = fit.evaluate_sections(IMPEDANCE_CM, FREQUENCY)
+    sections, error = fit.fit_sections_with_doublet(FREQUENCY, response)
+    assert error < 1e-6
+    assert_sections(sections, IMPEDANCE_CM)
+
+
+def test_doublet_fit_passes_other_failures_on():
+    with pytest.raises(fit.FitError, match="not finite|no DC|finite"):
+        fit.fit_sections_with_doublet(FREQUENCY, np.full(FREQUENCY.shape, np.nan, complex))
