@@ -141,6 +141,28 @@ of rhigh from a second loop with a triode NMOS as its resistor, in four variants
 optran (0.756 to 1.394 at best), but a supply ramp found a second, runaway state near 28 uA at sf, wcs,
 -20 C, 1.32 V, and feeding the triode gate from the summed current ran away even at tt. None was taken.
 
+Attempt 4 added an NMOS current whose gate sits at a fraction k of Vgs(xma1) (k from 0.4 to 0.7, in a deck of
+the reference loop alone swept over the 60 combinations). At best it gave 0.647 to 1.735 of tt, because that
+current rises exponentially with temperature and so also lifts ss/bcs at 85 C, the high end. The same sweep
+of the present loop gives 0.455 to 1.700, as ``make bias-range`` does, and shows why no Vgs/R loop on rhigh fits.
+bcs against wcs alone spans 1.79 to 2.20 in current at fixed process and temperature, because the
+weak-inversion Vgs is only 0.13 to 0.29 V and the current goes as R to the power -1.3 to -1.7. A voltage built
+from an NMOS or PMOS Vgs with a PTAT part, once its slope cancels rhigh's temperature coefficient (about
+-2300 ppm/K), keeps a process spread near +-15 %. rhigh alone spans 2.12 over passives and temperature, so a
+band of 0.7 to 1.5 (2.14) leaves almost nothing for the voltage unless it follows rhigh's temperature
+coefficient, and then only about +-12.5 % for its process spread. The band needs a current share that does not
+depend on rhigh, without the runaway state of attempt 3, or a bias trim. Nothing was taken.
+
+Ready replica cascode
+---------------------
+
+A cascode between sense and the ready replica, its gate on a diode standing on an rhigh unit at 0.25 V, held
+the replica's drain near the input sinks' level (design review case 41). Fed from the zero-TC loop it stopped
+the slow_cold wake run on 'timestep too small' at outp, because that loop only starts during the precharge.
+Fed from pgate it ran, but the replica then reaches 90 % later: ready moved from 0.175 to 0.457 us after pd
+at tt and wake-up from 1.03 to 1.68 us (1.70 us at fast_hot, 1.77 us at slow_cold), which leaves too little of
+the 2 us row for the crossings. It was not taken.
+
 No-start-up fault that crashed
 ------------------------------
 
