@@ -402,3 +402,51 @@ from ``signoff run signoff/sial_front.toml`` unless a row names another run.
      - minor
      - None needed against the 300 uW row.
      - wake bench (power_uw)
+
+The whole operating range
+-------------------------
+
+These cases came from running the shortest benches at every combination of process, passives, temperature
+and supply, and from the work on them. Figures are from ``signoff sim`` runs at the named combination unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - ff devices, wcs passives, -20 C, 1.32 V: the macro never powers up. ready chatters after the precharge
+       ends, the supply swings between 15 and 390 uA, and the wake and startup runs stop on 'timestep too
+       small'. The ready detector had no memory, and the dead pull-up grew to half the reference current
+       there, so every disturbance raised kick.
+     - serious
+     - ready is a latch set by the replica and cleared only by en_b, so the precharge runs once per wake-up.
+       The dead pull-up is four long PMOS in series. Wake-up 1.17 us, start-up 0.29 us there.
+     - wake and startup benches at the CI corner fast_cold_wcs; ``make crossings``
+   * - 52
+     - The startup bench stopped on 'timestep too small' at inp at ss/typical/85 C, fs/bcs/-20 C,
+       sf/typical/-20 C and ss/bcs/-20 C (1.08 V), so the startup row was not measured there.
+     - serious
+     - The same latch. The startup row now settles in 0.18 to 0.26 us at these four and wake-up takes 1.02 to
+       1.70 us.
+     - ``make crossings`` (startup and func at every combination)
+   * - 53
+     - A switched copy of the vbn diode during the precharge (tried with the latch) removed the vbn overshoot,
+       but delayed ready and grew the output spike at the clamp release from 1.29 to 2.41 times the final
+       value at tt; the fast_hot wake run stopped at the release.
+     - minor
+     - Not taken. vbn keeps its 20 uA precharge source alone.
+     - wake bench (wake_peak_ratio) at every corner
+   * - 54
+     - ff devices, wcs passives, -20 C, 1.32 V, model bench: the stiff-drive power-up stops on 'timestep too
+       small' at 10 ns steps, and the common-mode impedance fit puts a near-cancelling pole and zero in the right
+       half plane near 90 MHz.
+     - minor
+     - The model bench powers up in 5 ns steps after such a failure, and falls back to the fit without the
+       doublet (its zero placed on its pole) where the doublet fit is unstable. The fallback has its own tests.
+     - model bench at fast_cold_wcs; tests/test_model_fit.py
