@@ -92,7 +92,7 @@ the nominal bias, and its step follows the die's bias current.
 | sial_core | cells/sial_core.sp | M1 common-gate inputs, IB1 fold sources, M2 level shifters, degenerated sp and input sinks, clamps, power-down switches; drawn |
 | sial_mirror | cells/sial_mirror.sp | M3 shunt devices, M4 and M5 copies, NMOS output mirrors with diode resistors; drawn |
 | sial_aux | cells/sial_aux.sp | three-input auxiliary amplifier, composite-cascode split load, resistive CMFB |
-| sial_bias | cells/sial_bias.sp | Vgs/R reference with start-up, bias lines with precharge, ready flag |
+| sial_bias | cells/sial_bias.sp | Vgs/R reference with start-up, bias lines with precharge, ready latch |
 | sial_dac | cells/sial_dac.sp | steering trim DAC, 25 to 400 nA binary weights |
 | sial_ctrl | cells/sial_ctrl.sv, cells/sial_ctrl.sp | control logic; the SPICE netlist is generated from the RTL by scripts/ctrl_netlist.py |
 | sial_front | cells/sial_front.sp | top level, wiring only |
@@ -176,9 +176,11 @@ make test     # the tests of the trim procedure, the model fit, the logic and fl
 
 `make signoff` runs `signoff run signoff/sial_front.toml`, every bench at every corner with the mismatch samples.
 `make layout` and `make rules` draw the cores and measure the own rules. Outside CI, `make crossings` runs the
-short benches at the crossing corners into doc/crossings.rst, `make bias-range` sweeps the reference over
-every process, passives and temperature end, and `make trim-process` runs the trim bench with ff/bcs and
-ss/wcs at 27 C and 1.2 V. `make model` compiles the Verilog-A model, `make logic` runs the logic bench,
+zin, gain, loops, startup and func benches at the 48 combinations of the operating range (every process,
+passives corner and temperature end at 1.08 V, and ff, sf and fs at 1.32 V) into doc/crossings_table.rst,
+`make bias-window` runs zin, func and startup with the reference resistor scaled in copies of the netlist
+under build/bias_window, `make bias-range` sweeps the reference over every process, passives, temperature
+and supply end, and `make trim-process` runs the trim bench with ff/bcs and ss/wcs at 27 C and 1.2 V. `make model` compiles the Verilog-A model, `make logic` runs the logic bench,
 `make ctrl-reset` the reset test alone, and `make flow` the OpenROAD flow into build/flow. `make records`
 writes the long records into records/results.rst (the trim transfer over all 32 codes and the linearity
 on the model, and the noise spectrum from transistor `.noise`), and `make curves` draws the datasheet's
