@@ -1,20 +1,36 @@
 .subckt sial_dac vdd vss vbp inp inn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0
 
-* BINARY SOURCES
-* two l=10u devices in series with 0.36 um fingers give 25 nA a finger from vbp; weights come from finger counts
-xs0a m0 vbp vdd vdd sg13_lv_pmos w=0.36u l=10u ng=1        ; 25 nA
-xs0b d0 vbp m0 vdd sg13_lv_pmos w=0.36u l=10u ng=1
-xs1a m1 vbp vdd vdd sg13_lv_pmos w=0.72u l=10u ng=2        ; 50 nA
-xs1b d1 vbp m1 vdd sg13_lv_pmos w=0.72u l=10u ng=2
-xs2a m2 vbp vdd vdd sg13_lv_pmos w=1.44u l=10u ng=4        ; 100 nA
-xs2b d2 vbp m2 vdd sg13_lv_pmos w=1.44u l=10u ng=4
-xs3a m3 vbp vdd vdd sg13_lv_pmos w=2.88u l=10u ng=8        ; 200 nA
-xs3b d3 vbp m3 vdd sg13_lv_pmos w=2.88u l=10u ng=8
-xs4a m4 vbp vdd vdd sg13_lv_pmos w=5.76u l=10u ng=16       ; 400 nA
-xs4b d4 vbp m4 vdd sg13_lv_pmos w=5.76u l=10u ng=16
+* LADDER
+* Every device is a vbp unit on vbp, so the ladder is one composite PMOS of the vbp diode's own
+* shape and its currents keep a fixed ratio to the bias lines at any process and temperature.
+* Each node splits its current in half between a bit leg of two units and the rest of the ladder,
+* which also looks like two units. The split holds only while every leg end stays saturated.
+xtop1 top1 vbp vdd vdd sg13_lv_pmos w=10u l=2u       ; vbp unit, the head sets 800 nA in all at tt
+xtop2 top2 vbp top1 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
+xtop3 top3 vbp top2 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
+xtop4 top4 vbp top3 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
+xtop5 top5 vbp top4 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
+xtophalf top6 vbp top5 vdd sg13_lv_pmos w=20u l=2u ng=2 ; two vbp units in parallel, half a unit in series
+xtopthird node4 vbp top6 vdd sg13_lv_pmos w=30u l=2u ng=3 ; three in parallel, a third of a unit
+xleg4a leg4 vbp node4 vdd sg13_lv_pmos w=10u l=2u    ; MSB leg, 400 nA
+xleg4b d4 vbp leg4 vdd sg13_lv_pmos w=10u l=2u       ; MSB leg
+xrung4 node3 vbp node4 vdd sg13_lv_pmos w=10u l=2u   ; vbp unit
+xleg3a leg3 vbp node3 vdd sg13_lv_pmos w=10u l=2u    ; 200 nA leg
+xleg3b d3 vbp leg3 vdd sg13_lv_pmos w=10u l=2u       ; 200 nA leg
+xrung3 node2 vbp node3 vdd sg13_lv_pmos w=10u l=2u   ; vbp unit
+xleg2a leg2 vbp node2 vdd sg13_lv_pmos w=10u l=2u    ; 100 nA leg
+xleg2b d2 vbp leg2 vdd sg13_lv_pmos w=10u l=2u       ; 100 nA leg
+xrung2 node1 vbp node2 vdd sg13_lv_pmos w=10u l=2u   ; vbp unit
+xleg1a leg1 vbp node1 vdd sg13_lv_pmos w=10u l=2u    ; 50 nA leg
+xleg1b d1 vbp leg1 vdd sg13_lv_pmos w=10u l=2u       ; 50 nA leg
+xrung1 node0 vbp node1 vdd sg13_lv_pmos w=10u l=2u   ; vbp unit
+xleg0a leg0 vbp node0 vdd sg13_lv_pmos w=10u l=2u    ; 25 nA leg
+xleg0b d0 vbp leg0 vdd sg13_lv_pmos w=10u l=2u       ; 25 nA leg
+xenda end vbp node0 vdd sg13_lv_pmos w=10u l=2u      ; terminating leg, matches the LSB leg
+xendb vss vbp end vdd sg13_lv_pmos w=10u l=2u        ; its 25 nA goes to vss
 
 * STEERING
-* a set bit sends its current into inp, a clear one into inn, so no source is ever switched off
+* a set bit sends its current into inp, a clear one into inn, so no leg is ever switched off
 xp0 d0 selb0 inp vdd sg13_lv_pmos w=0.5u l=0.13u           ; minimum size, nA currents
 xn0 d0 sel0 inn vdd sg13_lv_pmos w=0.5u l=0.13u
 xp1 d1 selb1 inp vdd sg13_lv_pmos w=0.5u l=0.13u

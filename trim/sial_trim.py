@@ -11,7 +11,12 @@ CODE_MIN = -16
 CODE_MAX = 15
 
 # supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
-NOMINAL_SUPPLY_UA = 224.7
+NOMINAL_SUPPLY_UA = 223.2
+
+# The DAC's step moves 1.1 times as far from nominal as the supply current does, because not every
+# supply branch follows vbp. Measured on the trim bench with no mismatch: step 1.180 and 0.904 of tt
+# against supply 1.168 and 0.915 of tt at ff/bcs and ss/wcs.
+STEP_TRACKING = 1.1
 
 # outside this band the bias has not started or the die is broken, and no code is trusted
 SCALE_MIN = 0.5
@@ -30,6 +35,7 @@ class Choice:
     wanted: float  # unrounded code
     clipped: bool
     scale: float   # die's bias against nominal
+    step_na: float
     predicted_na: float
 
 
@@ -45,7 +51,7 @@ def pick_code(offset_na, supply_ua, nominal_supply_ua=NOMINAL_SUPPLY_UA):
     """Code that cancels offset_na, the differential output offset measured at code 0.
 
     The DAC step follows the die's bias current, and so does its supply current, so the step is taken as
-    STEP_NA times supply_ua / nominal_supply_ua.
+    STEP_NA times 1 + STEP_TRACKING (supply_ua / nominal_supply_ua - 1).
     """
     offset_na = _finite("offset_na", offset_na)
     supply_ua = _finite("supply_ua", supply_ua)
@@ -57,12 +63,12 @@ def pick_code(offset_na, supply_ua, nominal_supply_ua=NOMINAL_SUPPLY_UA):
         raise MeasurementError(f"supply current {supply_ua:g} uA is {scale:.2f} of nominal: dead or broken bias, no code picked")
 
     # at code c the offset is offset_na + 50 c nA, scaled with the bias
-    step = STEP_NA * scale
+    step = STEP_NA * (1.0 + STEP_TRACKING * (scale - 1.0))
     wanted = -offset_na / step
     code = int(math.floor(wanted + 0.5))
     clipped = not CODE_MIN <= code <= CODE_MAX
     code = min(max(code, CODE_MIN), CODE_MAX)
-    return Choice(code, wanted, clipped, scale, offset_na + step * code)
+    return Choice(code, wanted, clipped, scale, step, offset_na + step * code)
 
 
 def parse(text):

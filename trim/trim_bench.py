@@ -95,6 +95,13 @@ def measure(session):
     }
 
 
+def measure_at(session, code):
+    for name, bit in zip(("b4", "b3", "b2", "b1", "b0"), sial_trim.code_bits(code)):
+        session.run(f"alterparam {name}={bit}")
+    session.run("reset")
+    return measure(session)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "trim_run.sp"
@@ -126,15 +133,23 @@ def main():
         print(f"trim bench: wanted code {choice.wanted:.2f}, clipped to {choice.code}", file=sys.stderr)
 
     # PICKED CODE, SAME SAMPLE
-    for name, bit in zip(("b4", "b3", "b2", "b1", "b0"), sial_trim.code_bits(choice.code)):
-        session.run(f"alterparam {name}={bit}")
-    session.run("reset")
-    after = measure(session)
+    after = measure_at(session, choice.code)
     print(f"code = {choice.code}")
     print(f"predicted_na = {choice.predicted_na:.3f}")
     print(f"offset_trimmed_na = {after['offset_na']:.3f}")
     print(f"offset_na = {abs(after['offset_na']):.3f}")
-    print(f"power_up_step_ns = {min(before['step_ns'], after['step_ns'])}")
+
+    # DAC STEP AGAINST THE PROCEDURE'S
+    # A die that needs code 0 gives no step, so it is measured at code 1 in one more power-up.
+    steps = {0: before, choice.code: after}
+    if choice.code == 0:
+        steps[1] = measure_at(session, 1)
+    code_to = max(steps, key=abs)
+    step_measured = (steps[code_to]["offset_na"] - before["offset_na"]) / code_to
+    print(f"step_measured_na = {step_measured:.3f}")
+    print(f"step_predicted_na = {choice.step_na:.3f}")
+    print(f"step_ratio = {step_measured / choice.step_na:.4f}")
+    print(f"power_up_step_ns = {min(result['step_ns'] for result in steps.values())}")
     return 0
 
 
