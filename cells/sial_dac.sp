@@ -5,13 +5,12 @@
 * shape and its currents keep a fixed ratio to the bias lines at any process and temperature.
 * Each node splits its current in half between a bit leg of two units and the rest of the ladder,
 * which also looks like two units. The split holds only while every leg end stays saturated.
-xtop1 top1 vbp vdd vdd sg13_lv_pmos w=10u l=2u       ; vbp unit, the head sets 800 nA in all at tt
+xtop1 top1 vbp vdd vdd sg13_lv_pmos w=10u l=2u       ; vbp unit, the head sets 800 nA in all
 xtop2 top2 vbp top1 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
 xtop3 top3 vbp top2 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
 xtop4 top4 vbp top3 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
 xtop5 top5 vbp top4 vdd sg13_lv_pmos w=10u l=2u      ; vbp unit
-xtophalf top6 vbp top5 vdd sg13_lv_pmos w=20u l=2u ng=2 ; two vbp units in parallel, half a unit in series
-xtopthird node4 vbp top6 vdd sg13_lv_pmos w=30u l=2u ng=3 ; three in parallel, a third of a unit
+xtopquarter node4 vbp top5 vdd sg13_lv_pmos w=40u l=2u ng=4 ; four vbp units in parallel, a quarter unit in series
 xleg4a leg4 vbp node4 vdd sg13_lv_pmos w=10u l=2u    ; MSB leg, 400 nA
 xleg4b d4 vbp leg4 vdd sg13_lv_pmos w=10u l=2u       ; MSB leg
 xrung4 node3 vbp node4 vdd sg13_lv_pmos w=10u l=2u   ; vbp unit

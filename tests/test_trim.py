@@ -25,14 +25,33 @@ def test_code_cancels_offset(offset_na, code):
 
 
 def test_step_follows_die_bias():
-    # a die at 1.2 times the nominal bias has a 60 nA step: code -8, not -10
+    # a die at 1.2 times the nominal supply has a 60 nA step: code -8, not -10
     choice = sial_trim.pick_code(500.0, 1.2 * NOMINAL)
     assert choice.code == -8
     assert choice.scale == pytest.approx(1.2)
+    assert choice.step_na == pytest.approx(60.0)
     assert choice.predicted_na == pytest.approx(20.0)
     slow = sial_trim.pick_code(500.0, 0.85 * NOMINAL)
+    assert slow.step_na == pytest.approx(42.5)
     assert slow.code == -12
-    assert abs(slow.predicted_na) < 0.5 * 50.0 * 0.85
+    assert abs(slow.predicted_na) < 0.5 * slow.step_na
+
+
+def test_nominal_die_has_the_design_step():
+    assert sial_trim.pick_code(0.0, NOMINAL).step_na == pytest.approx(50.0)
+
+
+# the DAC step between codes 0 and 8 on the trim bench with no mismatch, and the supply current of the
+# same run, at ff/bcs, tt and ss/wcs
+@pytest.mark.parametrize("supply_ua, step_na", [(260.57, 57.645), (223.15, 49.573), (204.18, 45.43)])
+def test_step_matches_the_bench(supply_ua, step_na):
+    assert sial_trim.pick_code(0.0, supply_ua).step_na == pytest.approx(step_na, rel=0.015)
+
+
+def test_step_does_not_fall_with_bias():
+    steps = [sial_trim.pick_code(0.0, ratio * NOMINAL).step_na for ratio in (0.6, 0.9, 1.0, 1.3, 1.9)]
+    assert steps == sorted(steps)
+    assert steps[0] > 0.0
 
 
 @pytest.mark.parametrize("offset_na, code", [(1000.0, -16), (830.0, -16), (-900.0, 15), (-780.0, 15)])
@@ -60,6 +79,18 @@ def test_dead_bias_is_refused(supply_ua):
 def test_garbled_offset_is_refused(offset_na):
     with pytest.raises(sial_trim.MeasurementError):
         sial_trim.pick_code(offset_na, NOMINAL)
+
+
+@pytest.mark.parametrize("supply_ua", [float("nan"), float("-inf"), None, "223.2", False])
+def test_garbled_supply_is_refused(supply_ua):
+    with pytest.raises(sial_trim.MeasurementError):
+        sial_trim.pick_code(100.0, supply_ua)
+
+
+@pytest.mark.parametrize("nominal_supply_ua", [0.0, -223.2, float("nan"), None])
+def test_garbled_nominal_is_refused(nominal_supply_ua):
+    with pytest.raises(sial_trim.MeasurementError):
+        sial_trim.pick_code(100.0, NOMINAL, nominal_supply_ua)
 
 
 def test_record_is_read():

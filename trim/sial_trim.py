@@ -13,10 +13,6 @@ CODE_MAX = 15
 # supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
 NOMINAL_SUPPLY_UA = 223.2
 
-# The DAC's step moves 1.1 times as far from nominal as the supply current does, because not every
-# supply branch follows vbp. Measured on the trim bench with no mismatch: step 1.180 and 0.904 of tt
-# against supply 1.168 and 0.915 of tt at ff/bcs and ss/wcs.
-STEP_TRACKING = 1.1
 
 # outside this band the bias has not started or the die is broken, and no code is trusted
 SCALE_MIN = 0.5
@@ -51,7 +47,7 @@ def pick_code(offset_na, supply_ua, nominal_supply_ua=NOMINAL_SUPPLY_UA):
     """Code that cancels offset_na, the differential output offset measured at code 0.
 
     The DAC step follows the die's bias current, and so does its supply current, so the step is taken as
-    STEP_NA times 1 + STEP_TRACKING (supply_ua / nominal_supply_ua - 1).
+    STEP_NA times supply_ua / nominal_supply_ua.
     """
     offset_na = _finite("offset_na", offset_na)
     supply_ua = _finite("supply_ua", supply_ua)
@@ -63,7 +59,7 @@ def pick_code(offset_na, supply_ua, nominal_supply_ua=NOMINAL_SUPPLY_UA):
         raise MeasurementError(f"supply current {supply_ua:g} uA is {scale:.2f} of nominal: dead or broken bias, no code picked")
 
     # at code c the offset is offset_na + 50 c nA, scaled with the bias
-    step = STEP_NA * (1.0 + STEP_TRACKING * (scale - 1.0))
+    step = STEP_NA * scale
     wanted = -offset_na / step
     code = int(math.floor(wanted + 0.5))
     clipped = not CODE_MIN <= code <= CODE_MAX

@@ -140,16 +140,15 @@ def main():
     print(f"offset_na = {abs(after['offset_na']):.3f}")
 
     # DAC STEP AGAINST THE PROCEDURE'S
-    # A die that needs code 0 gives no step, so it is measured at code 1 in one more power-up.
-    steps = {0: before, choice.code: after}
-    if choice.code == 0:
-        steps[1] = measure_at(session, 1)
-    code_to = max(steps, key=abs)
-    step_measured = (steps[code_to]["offset_na"] - before["offset_na"]) / code_to
+    # The step is read between codes 0 and a positive code, because any negative code also moves the MSB
+    # across and adds its own mismatch. Below code 1 that takes one more power-up at code 8.
+    code_to = choice.code if choice.code >= 1 else 8
+    upper = after if code_to == choice.code else measure_at(session, code_to)
+    step_measured = (upper["offset_na"] - before["offset_na"]) / code_to
     print(f"step_measured_na = {step_measured:.3f}")
     print(f"step_predicted_na = {choice.step_na:.3f}")
     print(f"step_ratio = {step_measured / choice.step_na:.4f}")
-    print(f"power_up_step_ns = {min(result['step_ns'] for result in steps.values())}")
+    print(f"power_up_step_ns = {min(before['step_ns'], after['step_ns'], upper['step_ns'])}")
     return 0
 
 
