@@ -395,7 +395,8 @@ from ``signoff run signoff/sial_front.toml`` unless a row names another run.
        of 1.16, so the worst trimmed sample at ff/bcs, 27 C, 1.2 V is 63.1 nA. The DAC's l=10u PMOS units
        do not track the 10u/2u vbp diode.
      - minor
-     - Open (listed as dac_step_tracking); the offset row is at tt, where the worst sample is 30 nA.
+     - Fixed. The DAC is a ladder of vbp units on vbp, and the worst trimmed samples are 36.1 nA at ff/bcs
+       and 25.1 nA at ss/wcs, where the measured step is 0.94 to 1.01 of the procedure's.
      - ``make trim-process``
    * - 43
      - The supply is 224.7 uA at tt (269.6 uW), above the plan's 220 uA, because IB1 and the sp sink grew.

@@ -237,3 +237,25 @@ against 63.1 nA and 34.9 nA on the earlier cut. The trim procedure scales the 50
 current, which reads 244 to 275 uA at ff/bcs against 224.7 uA nominal, while the DAC's l=10u units move
 further than that, so samples far from code 0 are left with up to about 8 nA per code. No fix is built.
 The row is met at tt, and the case stays on the pending list as dac_step_tracking.
+
+Trim DAC on a ladder of vbp units
+---------------------------------
+
+The DAC's sources are now one ladder in which every device is a vbp unit (10u/2u) on vbp, so its step keeps
+the ratio to the vbp diode that the offsets keep. Each ladder node splits its current between a bit leg and
+the rest of the ladder, and the last node ends in a leg whose 25 nA goes to vss.
+
+Ladder step read across the MSB
+-------------------------------
+
+The first ladder's head was cut to 5.83 units so that the trim bench read a 50.3 nA step at tt, but that
+step was taken between codes 0 and -1, where the MSB crosses over. The MSB leg takes about 0.3 % more than
+its half of the node current, which adds about 5 nA at that crossing, so every other step was near 45 nA and
+the 30 mismatch samples read 0.88 to 0.95 of the predicted step (worst trimmed sample 69.9 nA at ff/bcs). The
+head went back to 5.25 units, and the trim bench now reads the step between code 0 and a positive code.
+
+With the ladder, the trim bench at the two corners of ``make trim-process`` (commit eb9fe7a, 30 samples
+each, 27 C, 1.2 V) leaves a worst trimmed offset of
+36.1 nA at ff/bcs and 25.1 nA at ss/wcs. The step read between code 0 and a positive code is 0.94 to 1.01
+of the step that the trim procedure takes from the supply current, 0.98 on average at ff/bcs and 0.99 at
+ss/wcs. The offset row at tt (30 samples, same commit) is 37.3 nA, against 27.8 nA with the earlier DAC.

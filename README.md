@@ -93,7 +93,7 @@ the nominal bias, and its step follows the die's bias current.
 | sial_mirror | cells/sial_mirror.sp | M3 shunt devices, M4 and M5 copies, NMOS output mirrors with diode resistors; drawn |
 | sial_aux | cells/sial_aux.sp | three-input auxiliary amplifier, composite-cascode split load, resistive CMFB |
 | sial_bias | cells/sial_bias.sp | Vgs/R reference with start-up, bias lines with precharge, ready flag |
-| sial_dac | cells/sial_dac.sp | steering trim DAC, 25 to 400 nA binary weights |
+| sial_dac | cells/sial_dac.sp | steering trim DAC, a ladder of vbp units on vbp, 25 to 400 nA binary weights |
 | sial_ctrl | cells/sial_ctrl.sv, cells/sial_ctrl.sp | control logic; the SPICE netlist is generated from the RTL by scripts/ctrl_netlist.py |
 | sial_front | cells/sial_front.sp | top level, wiring only |
 
@@ -156,14 +156,15 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, and each 
 |---|---|---|
 | swapped_outputs.patch | the mirror block's outputs wired to the opposite pins | function_typical (sial_front) |
 | no_startup.patch | the reference's kick follower left out | startup (sial_front), at tt and slow_cold |
-| dac_msb_short.patch | the trim DAC's MSB source drawn at the bit-3 size | offset (sial_front) |
+| dac_msb_short.patch | the trim DAC's MSB leg tapped from the bit-3 node of its ladder | offset (sial_front) |
 | msb_uninverted.patch | the MSB of the trim code left uninverted in sial_ctrl | logic_bench (sial_front) |
 | dummies_on_signal_nets.patch | the drawn end dummies keep the signal nets of the device beside them | LVS (sial_mirror) |
 | sparse_ties.patch | substrate and well ties every 250 um along a row | LU.b of rules/own_rules.py (sial_mirror) |
 
-The short MSB also moves the model's parameters: in the model bench at tt on a patched copy the transistors'
-trim step read -150.59 nA and the offset at code 0 -175.7 nA, against 50.09 nA and 24.99 nA on the clean
-macro, and the model followed them.
+The short MSB also moves the model's parameters. In the model bench at tt on a patched copy of the earlier
+DAC (its MSB source drawn at the bit-3 size) the transistors' trim step read -150.59 nA and the offset at
+code 0 -175.7 nA, against 50.09 nA and 24.99 nA on the clean macro, and the model followed them. The model
+bench has not been rerun on the ladder DAC or on its patch.
 
 ## Running
 
