@@ -2,7 +2,7 @@
 
 * LADDER
 * Every device is a vbp unit on vbp, so the ladder is one composite PMOS of the vbp diode's own
-* shape and its currents keep a fixed ratio to the bias lines at any process and temperature.
+* shape and its currents keep their ratio to the vbp line over process.
 * Each node splits its current in half between a bit leg of two units and the rest of the ladder,
 * which also looks like two units. The split holds only while every leg end stays saturated.
 xtop1 top1 vbp vdd vdd sg13_lv_pmos w=10u l=2u       ; vbp unit, the head sets 800 nA in all
