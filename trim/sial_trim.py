@@ -11,7 +11,8 @@ CODE_MIN = -16
 CODE_MAX = 15
 
 # supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
-NOMINAL_SUPPLY_UA = 224.7
+NOMINAL_SUPPLY_UA = 223.2
+
 
 # outside this band the bias has not started or the die is broken, and no code is trusted
 SCALE_MIN = 0.5
@@ -30,6 +31,7 @@ class Choice:
     wanted: float  # unrounded code
     clipped: bool
     scale: float   # die's bias against nominal
+    step_na: float
     predicted_na: float
 
 
@@ -62,7 +64,7 @@ def pick_code(offset_na, supply_ua, nominal_supply_ua=NOMINAL_SUPPLY_UA):
     code = int(math.floor(wanted + 0.5))
     clipped = not CODE_MIN <= code <= CODE_MAX
     code = min(max(code, CODE_MIN), CODE_MAX)
-    return Choice(code, wanted, clipped, scale, offset_na + step * code)
+    return Choice(code, wanted, clipped, scale, step, offset_na + step * code)
 
 
 def parse(text):
