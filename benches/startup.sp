@@ -35,7 +35,7 @@ set num_threads=1
 let reference_tt = 1.251e-6
 let zero_tc_tt = 1.010e-6
 let dead_share = 0.3
-save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd)
+save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd) v(xdut.ready)
 
 * Every transient steps at most 10 ns. A loop that starts late, from leakage near 0.92 V at
 * slow_cold, snaps from 10 to 90 % of its current in under 60 ns, and a 20 ns step across that
@@ -63,6 +63,12 @@ echo "reference_ua = $&reference_ua"
 echo "bias_ratio = $&bias_ratio"
 echo "zero_tc_ua = $&zero_tc_ua"
 echo "zero_tc_ratio = $&zero_tc_ratio"
+
+* Lowest supply above 0.1 V at which ready is high; a ready that never rises reads 10 V more
+let ready_share = v(xdut.ready) / (v(vdd) + 1e-3)
+let ready_level = v(vdd) + 10 * (ready_share lt 0.5) + 10 * (v(vdd) lt 0.1)
+meas tran ready_supply min ready_level
+echo "ready_supply_v = $&ready_supply"
 
 * 100 NS SUPPLY RAMP
 alterparam ramp=100n
@@ -109,8 +115,9 @@ end
 echo "settle_us = $&settle"
 
 * POWERED-UP OPERATING POINT
-* A plain op of the enabled macro fails at fast_hot (gmin and source stepping, then ngspice's
-* transient fallback, stop at node inp), and its errors would void this bench, so it runs in the
+* A plain op of the enabled macro lands on the powered-up state at tt and fast_hot but stops at
+* slow_cold (source stepping fails where ready rises and the clamps release), and its errors would
+* void this bench, so the figure here still comes through optran and the plain op runs in the
 * plain_op bench outside CI.
 alterparam pd_high=0
 alterparam powered=1

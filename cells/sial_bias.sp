@@ -79,11 +79,20 @@ xpd4 vbp vbp pdiode3 vdd sg13_lv_pmos w=10u l=2u      ; unit
 * lands near its final level. vbn gets a 20 uA source only and overshoots until ready rises. A
 * switched copy of the vbn diode removed that overshoot but delayed ready and doubled the output
 * spike at the clamp release, because the sp sinks then pull sp down more slowly. The switches
-* open when ready rises; park closes the parking devices a few ns later, so they never pull
-* on pgate or vcg through a switch that is still open.
+* open when ready rises; park closes the vcg boost's parking device a few ns later, so it never
+* pulls on vcg through a switch that is still open.
+* xnpre has its own diode, fed from a switched sink. Switching its gate onto pgate with a park
+* beside it left a path from vdd into pgate whenever both were half on, and a plain op settled
+* there with the reference starved.
 xnpre vbn npre_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=16   ; 16 mirror cells, 20 uA
-xnpresw npre_gate precharge_b pgate vdd sg13_lv_pmos w=1u l=0.13u ; gate switch, no kickback into pgate
-xnpreoff npre_gate park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks xnpre off
+xnpdiode npre_gate npre_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; 4 mirror cells at 5 uA
+xnpsink npre_sink npdrive vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 4 sink cells, 5 uA
+xnpsinksw npre_gate precharge npre_sink vss sg13_lv_nmos w=1u l=0.13u ; switch
+xnpreoff npre_gate precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parks xnpre off
+xnpfeed npfeed pgate vdd vdd sg13_lv_pmos w=2u l=1u          ; mirror cell
+xnpfeedsw npdrive precharge_b npfeed vdd sg13_lv_pmos w=1u l=0.13u ; switch
+xnpdrive npdrive npdrive vss vss sg13_lv_nmos w=2u l=1u      ; sink cell
+xnpdriveoff npdrive precharge_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; empties the sink gates
 xcfeed cfeed pgate vdd vdd sg13_lv_pmos w=2u l=1u            ; mirror cell
 xcfeedsw pcdiode precharge_b cfeed vdd sg13_lv_pmos w=1u l=0.13u ; switch
 xcdiode pcdiode pcdiode vss vss sg13_lv_nmos w=2u l=1u       ; sink cell
@@ -126,18 +135,41 @@ xsenseup sense alive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds sense high unti
 xi1n settled sense vss vss sg13_lv_nmos w=0.3u l=0.5u  ; long, slow input edge
 xi1p settled sense vdd vdd sg13_lv_pmos w=0.6u l=0.5u  ; long, slow input edge
 
+* SUPPLY DETECT
+* supply_low falls once the tap reaches the gate voltage that a copy of xmaz needs for the
+* reference current, about 0.7 V of vdd at tt and 0.95 V at ss with bcs passives at 85 C. Below
+* the transistors' thresholds the always-on pull-up holds it high, because the latch would
+* otherwise come up set. Only the latch is gated, not sense, so that settled is already high
+* when the supply clears on a slow ramp and the set does not regenerate at a fixed supply, which
+* stopped source stepping in a plain op at slow_cold.
+xsupsw supply_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u    ; open in power-down
+xrsup1 supply_top supply_t1 vss rhigh w=0.5u l=27.5u        ; three units above the tap
+xrsup2 supply_t1 supply_t2 vss rhigh w=0.5u l=27.5u         ; unit
+xrsup3 supply_t2 supply_tap vss rhigh w=0.5u l=27.5u        ; unit
+xrsup4 supply_tap supply_b1 vss rhigh w=0.5u l=27.5u        ; five units below, tap at 5/8 of vdd
+xrsup5 supply_b1 supply_b2 vss rhigh w=0.5u l=27.5u         ; unit
+xrsup6 supply_b2 supply_b3 vss rhigh w=0.5u l=27.5u         ; unit
+xrsup7 supply_b3 supply_b4 vss rhigh w=0.5u l=27.5u         ; unit
+xrsup8 supply_b4 vss vss rhigh w=0.5u l=27.5u               ; unit
+xsupcmp supply_low supply_tap vss vss sg13_lv_nmos w=0.5u l=3.5u ; copy of xmaz
+xsupref supply_low pgate vdd vdd sg13_lv_pmos w=2u l=1u     ; mirror cell
+xsupweak supply_low vss vdd vdd sg13_lv_pmos w=0.15u l=8u   ; always on, wins below threshold
+
 * READY LATCH
-* ready is set the first time the replica reaches 90 % and is cleared only by en_b, so the precharge
-* runs once per wake-up. Without the latch the end of the precharge disturbed pgate and vbn, sense
-* rose again and restarted it, and at fast devices with wcs passives in the cold ready chattered.
+* ready is set the first time the replica reaches 90 % and is cleared by en_b or a low supply, so
+* the precharge runs once per wake-up. Without the latch the end of the precharge disturbed pgate
+* and vbn, sense rose again and restarted it, and at fast devices with wcs passives in the cold
+* ready chattered.
 xw1 waiting settled vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum
 xw2 waiting ready vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum
 xw3 wmid settled vdd vdd sg13_lv_pmos w=2u l=0.13u        ; two in series
 xw4 waiting ready wmid vdd sg13_lv_pmos w=2u l=0.13u      ; two in series
 xl1 ready en_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; minimum
 xl2 ready waiting vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum
-xl3 lmid en_b vdd vdd sg13_lv_pmos w=2u l=0.13u           ; two in series
-xl4 ready waiting lmid vdd sg13_lv_pmos w=2u l=0.13u      ; two in series
+xl5 ready supply_low vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
+xl3 lmid en_b vdd vdd sg13_lv_pmos w=3u l=0.13u           ; three in series
+xl6 lmid2 supply_low lmid vdd sg13_lv_pmos w=3u l=0.13u   ; three in series
+xl4 ready waiting lmid2 vdd sg13_lv_pmos w=3u l=0.13u     ; three in series
 
 * PRECHARGE CONTROL
 * Gated with en so that every precharge switch is open in power-down.
