@@ -138,10 +138,10 @@ xi1p settled sense vdd vdd sg13_lv_pmos w=0.6u l=0.5u  ; long, slow input edge
 * SUPPLY DETECT
 * supply_low falls once the tap reaches the gate voltage that a copy of xmaz needs for the
 * reference current, about 0.7 V of vdd at tt and 0.95 V at ss with bcs passives at 85 C. Below
-* the transistors' thresholds the always-on pull-up holds it high, because the latch would
-* otherwise come up set. Only the latch is gated, not sense, so that settled is already high
-* when the supply clears on a slow ramp and the set does not regenerate at a fixed supply, which
-* stopped source stepping in a plain op at slow_cold.
+* the transistors' thresholds a resistor holds it high, because the latch would otherwise come
+* up set. A weak PMOS pull-up lost to the comparator near 0.4 V, before the reference ran. Only
+* the latch is gated, not sense, so that settled is already high when the supply clears on a slow
+* ramp and the set does not regenerate at a fixed supply.
 xsupsw supply_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u    ; open in power-down
 xrsup1 supply_top supply_t1 vss rhigh w=0.5u l=27.5u        ; three units above the tap
 xrsup2 supply_t1 supply_t2 vss rhigh w=0.5u l=27.5u         ; unit
@@ -153,7 +153,10 @@ xrsup7 supply_b3 supply_b4 vss rhigh w=0.5u l=27.5u         ; unit
 xrsup8 supply_b4 vss vss rhigh w=0.5u l=27.5u               ; unit
 xsupcmp supply_low supply_tap vss vss sg13_lv_nmos w=0.5u l=3.5u ; copy of xmaz
 xsupref supply_low pgate vdd vdd sg13_lv_pmos w=2u l=1u     ; mirror cell
-xsupweak supply_low vss vdd vdd sg13_lv_pmos w=0.15u l=8u   ; always on, wins below threshold
+xrsupup1 vdd supply_up1 vss rhigh w=0.5u l=92u            ; 1 Mohm pull-up in four units
+xrsupup2 supply_up1 supply_up2 vss rhigh w=0.5u l=92u      ; unit
+xrsupup3 supply_up2 supply_up3 vss rhigh w=0.5u l=92u      ; unit
+xrsupup4 supply_up3 supply_low vss rhigh w=0.5u l=92u      ; unit
 
 * READY LATCH
 * ready is set the first time the replica reaches 90 % and is cleared by en_b or a low supply, so
