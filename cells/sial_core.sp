@@ -9,12 +9,14 @@ xib1p1 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1p2 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1p3 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1p4 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
-xib1p5 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit, 25 uA for M1 and the sp sink
+xib1p5 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
+xib1p6 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit, 30 uA for M1 and the sp sink
 xib1n1 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1n2 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1n3 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
 xib1n4 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
-xib1n5 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit, 25 uA for M1 and the sp sink
+xib1n5 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
+xib1n6 xn vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit, 30 uA for M1 and the sp sink
 
 * LEVEL SHIFTERS M2
 xm2p sp vcg xp vdd sg13_lv_pmos w=12u l=0.5u ; low Vdsat at 10 uA, vcg replica size
@@ -80,6 +82,8 @@ xkip8 inp vbn kip8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA i
 xrip8 kip8 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 xkip9 inp vbn kip9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
 xrip9 kip9 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkip10 inp vbn kip10 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %
+xrip10 kip10 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 xkin1 inn vbn kin1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
 xrin1 kin1 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 xkin2 inn vbn kin2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
@@ -98,6 +102,8 @@ xkin8 inn vbn kin8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA i
 xrin8 kin8 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 xkin9 inn vbn kin9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
 xrin9 kin9 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
+xkin10 inn vbn kin10 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %
+xrin10 kin10 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 
 * INPUT CLAMPS
 * In this kit the off-leakage falls with shorter channels, so the switches on the

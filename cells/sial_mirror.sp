@@ -3,18 +3,18 @@
 * SHUNT DEVICES M3
 * M3 carries 32 uA at a Vov near 0.3 V, so its gm, and with it the shunt loop's crossing, stays
 * where the first cut had it at 20 uA. A lower Vov raises the 10 ns step overshoot above 10 %.
-xm3p1 inp sp vdd vdd sg13_lv_pmos w=20u l=6.25u ng=3 ; PMOS unit, 125 um2 for matching, 16 uA
-xm3p2 inp sp vdd vdd sg13_lv_pmos w=20u l=6.25u ng=3 ; PMOS unit
-xm3n1 inn sn vdd vdd sg13_lv_pmos w=20u l=6.25u ng=3 ; PMOS unit
-xm3n2 inn sn vdd vdd sg13_lv_pmos w=20u l=6.25u ng=3 ; PMOS unit
+xm3p1 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit, 125 um2 for matching, 16 uA
+xm3p2 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
+xm3n1 inn sn vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
+xm3n2 inn sn vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
 
 * OUTPUT COPIES M4
-xm4p outn sp vdd vdd sg13_lv_pmos w=20.4u l=6.25u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
-xm4n outp sn vdd vdd sg13_lv_pmos w=20.4u l=6.25u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
+xm4p outn sp vdd vdd sg13_lv_pmos w=33.66u l=4.95u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
+xm4n outp sn vdd vdd sg13_lv_pmos w=33.66u l=4.95u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
 
 * MIRROR FEEDS M5
-xm5p dp sp vdd vdd sg13_lv_pmos w=19.6u l=6.25u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
-xm5n dn sn vdd vdd sg13_lv_pmos w=19.6u l=6.25u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
+xm5p dp sp vdd vdd sg13_lv_pmos w=32.34u l=4.95u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
+xm5n dn sn vdd vdd sg13_lv_pmos w=32.34u l=4.95u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
 
 * NMOS MIRRORS
 * With light the two sides run at 11 and 21 uA, and a plain mirror then loses about 0.9 % more
