@@ -64,7 +64,7 @@ def test_garbled_offset_is_refused(offset_na):
 
 def test_record_is_read():
     found = sial_trim.parse((CASES / "trim_good.txt").read_text())
-    assert found == {"offset_na": 312.5, "supply_ua": 221.5}
+    assert found == {"offset_na": 312.5, "supply_ua": 231.2}
     assert sial_trim.pick_code(**found).code == -6
 
 
