@@ -1,8 +1,8 @@
 .subckt sial_core vdd vss inp inn gp gn sp sn vbn vbp vcg en en_b clamp clamp_b
 
 * INPUT DEVICES
-xm1p xp gp inp vss sg13_lv_nmos w=40u l=0.5u ng=8 ; weak inversion at 15 uA, Vgs about 0.26 V
-xm1n xn gn inn vss sg13_lv_nmos w=40u l=0.5u ng=8 ; weak inversion at 15 uA, Vgs about 0.26 V
+xm1p xp gp inp vss sg13_lv_nmos w=40u l=0.5u ng=8 ; weak inversion at 20 uA, Vgs about 0.27 V
+xm1n xn gn inn vss sg13_lv_nmos w=40u l=0.5u ng=8 ; weak inversion at 20 uA, Vgs about 0.27 V
 
 * FOLD CURRENT IB1
 xib1p1 xp vbp vdd vdd sg13_lv_pmos w=10u l=2u ; vbp unit
@@ -61,46 +61,46 @@ xrsn7 ksn8 ksn8r vss rhigh w=2u l=29u ; degeneration unit
 xrsn8 ksn8r vss vss rhigh w=2u l=29u ; degeneration unit
 
 * INPUT NODE SINKS
-* Nine degenerated vbn units carry M1 and M3, 47 uA a side. The 0.1 V across each rhigh source
+* Ten degenerated vbn units carry M1 and M3, 52 uA a side. The 0.1 V across each rhigh source
 * resistor divides the weak-inversion Vt mismatch by about 4. The resistor area is set by the kit's
 * rhigh mismatch: a pair of these sinks gave 111 nA a side (1 sigma, 30 samples).
-xkip1 inp vbn kip1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip1 inp vbn kip1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip1 kip1 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip2 inp vbn kip2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip2 inp vbn kip2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip2 kip2 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip3 inp vbn kip3 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip3 inp vbn kip3 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip3 kip3 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip4 inp vbn kip4 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip4 inp vbn kip4 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip4 kip4 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip5 inp vbn kip5 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip5 inp vbn kip5 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip5 kip5 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip6 inp vbn kip6 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip6 inp vbn kip6 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip6 kip6 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip7 inp vbn kip7 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip7 inp vbn kip7 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip7 kip7 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip8 inp vbn kip8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip8 inp vbn kip8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip8 kip8 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkip9 inp vbn kip9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkip9 inp vbn kip9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrip9 kip9 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 xkip10 inp vbn kip10 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %
 xrip10 kip10 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin1 inn vbn kin1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin1 inn vbn kin1 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin1 kin1 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin2 inn vbn kin2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin2 inn vbn kin2 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin2 kin2 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin3 inn vbn kin3 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin3 inn vbn kin3 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin3 kin3 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin4 inn vbn kin4 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin4 inn vbn kin4 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin4 kin4 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin5 inn vbn kin5 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin5 inn vbn kin5 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin5 kin5 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin6 inn vbn kin6 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin6 inn vbn kin6 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin6 kin6 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin7 inn vbn kin7 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin7 inn vbn kin7 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin7 kin7 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin8 inn vbn kin8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin8 inn vbn kin8 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin8 kin8 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
-xkin9 inn vbn kin9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 47 uA in nine
+xkin9 inn vbn kin9 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %, 52 uA in ten
 xrin9 kin9 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop
 xkin10 inn vbn kin10 vss sg13_lv_nmos w=5.35u l=2u ; vbn unit widened 7 %
 xrin10 kin10 vss vss rhigh w=2u l=27.1u ; degeneration unit shortened 7 %, same drop

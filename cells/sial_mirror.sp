@@ -1,9 +1,10 @@
 .subckt sial_mirror vdd vss inp inn sp sn outp outn en en_b
 
 * SHUNT DEVICES M3
-* M3 carries 32 uA at a Vov near 0.3 V, so its gm, and with it the shunt loop's crossing, stays
-* where the first cut had it at 20 uA. A lower Vov raises the 10 ns step overshoot above 10 %.
-xm3p1 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit, 125 um2 for matching, 16 uA
+* M3 carries 32 uA at twice the first cut's W/L, so that sp stays high enough for the sp sink at 1.5 times
+* the bias on the side that also carries the photocurrent. The gate area grows with the width, so the
+* sp capacitance holds the shunt loop's crossing and the 10 ns step overshoot.
+xm3p1 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit, 163 um2 for matching and sp capacitance, 16 uA
 xm3p2 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
 xm3n1 inn sn vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
 xm3n2 inn sn vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
