@@ -46,16 +46,16 @@ xrin_sinkp rinp rvbn rinsp 0 sg13_lv_nmos w=5.35u l=2u
 xrin_sinkp2 rinsp 0 0 rhigh w=2u l=27.1u
 xrin_sinkn rinn rvbn rinsn 0 sg13_lv_nmos w=5.35u l=2u
 xrin_sinkn2 rinsn 0 0 rhigh w=2u l=27.1u
-xrm3p rinp rspd vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3
-xrm3n rinn rsnd vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3
+xrm3p rinp rspd vdd vdd sg13_lv_pmos w=33.3u l=5u ng=3
+xrm3n rinn rsnd vdd vdd sg13_lv_pmos w=33.3u l=5u ng=3
 xfoutp routp outp follower
 xfoutn routn outn follower
-xrm4p routn rspd vdd vdd sg13_lv_pmos w=33.66u l=4.95u ng=3
-xrm4n routp rsnd vdd vdd sg13_lv_pmos w=33.66u l=4.95u ng=3
+xrm4p routn rspd vdd vdd sg13_lv_pmos w=33.97u l=5u ng=3
+xrm4n routp rsnd vdd vdd sg13_lv_pmos w=33.97u l=5u ng=3
 xfdp rdp xdut.xmirror.dp follower
 xfdn rdn xdut.xmirror.dn follower
-xrm5p rdp rspd vdd vdd sg13_lv_pmos w=32.34u l=4.95u ng=3
-xrm5n rdn rsnd vdd vdd sg13_lv_pmos w=32.34u l=4.95u ng=3
+xrm5p rdp rspd vdd vdd sg13_lv_pmos w=32.63u l=5u ng=3
+xrm5n rdn rsnd vdd vdd sg13_lv_pmos w=32.63u l=5u ng=3
 xrmirror_inp rdp rdp rsdp 0 sg13_lv_nmos w=11u l=11u
 xrmirror_inp2 rsdp 0 0 rhigh w=20u l=2.4u
 xrmirror_inn rdn rdn rsdn 0 sg13_lv_nmos w=11u l=11u

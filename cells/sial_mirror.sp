@@ -4,18 +4,18 @@
 * M3 carries 32 uA at twice the first cut's W/L, so that sp stays high enough for the sp sink at 1.5 times
 * the bias on the side that also carries the photocurrent. The gate area grows with the width, so the
 * sp capacitance holds the shunt loop's crossing and the 10 ns step overshoot.
-xm3p1 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit, 163 um2 for matching and sp capacitance, 16 uA
-xm3p2 inp sp vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
-xm3n1 inn sn vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
-xm3n2 inn sn vdd vdd sg13_lv_pmos w=33u l=4.95u ng=3 ; PMOS unit
+xm3p1 inp sp vdd vdd sg13_lv_pmos w=33.3u l=5u ng=3 ; PMOS unit, 167 um2 for matching and sp capacitance, 16 uA
+xm3p2 inp sp vdd vdd sg13_lv_pmos w=33.3u l=5u ng=3 ; PMOS unit
+xm3n1 inn sn vdd vdd sg13_lv_pmos w=33.3u l=5u ng=3 ; PMOS unit
+xm3n2 inn sn vdd vdd sg13_lv_pmos w=33.3u l=5u ng=3 ; PMOS unit
 
 * OUTPUT COPIES M4
-xm4p outn sp vdd vdd sg13_lv_pmos w=33.66u l=4.95u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
-xm4n outp sn vdd vdd sg13_lv_pmos w=33.66u l=4.95u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
+xm4p outn sp vdd vdd sg13_lv_pmos w=33.97u l=5u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
+xm4n outp sn vdd vdd sg13_lv_pmos w=33.97u l=5u ng=3 ; PMOS unit plus 2 %, gain 1 with the drain at 0.6 V
 
 * MIRROR FEEDS M5
-xm5p dp sp vdd vdd sg13_lv_pmos w=32.34u l=4.95u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
-xm5n dn sn vdd vdd sg13_lv_pmos w=32.34u l=4.95u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
+xm5p dp sp vdd vdd sg13_lv_pmos w=32.63u l=5u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
+xm5n dn sn vdd vdd sg13_lv_pmos w=32.63u l=5u ng=3 ; PMOS unit minus 2 %, the degenerated diode gains 2.3 %
 
 * NMOS MIRRORS
 * With light the two sides run at 11 and 21 uA, and a plain mirror then loses about 0.9 % more
