@@ -43,7 +43,7 @@ def test_nominal_die_has_the_design_step():
 
 # the DAC step between codes 0 and 8 on the trim bench with no mismatch, and the supply current of the
 # same run, at ff/bcs, tt and ss/wcs
-@pytest.mark.parametrize("supply_ua, step_na", [(260.57, 57.645), (223.15, 49.573), (204.18, 45.43)])
+@pytest.mark.parametrize("supply_ua, step_na", [(278.58, 57.801), (238.2, 49.678), (217.72, 45.518)])
 def test_step_matches_the_bench(supply_ua, step_na):
     assert sial_trim.pick_code(0.0, supply_ua).step_na == pytest.approx(step_na, rel=0.015)
 

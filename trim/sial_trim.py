@@ -11,7 +11,7 @@ CODE_MIN = -16
 CODE_MAX = 15
 
 # supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
-NOMINAL_SUPPLY_UA = 234.5
+NOMINAL_SUPPLY_UA = 238.2
 
 
 # outside this band the bias has not started or the die is broken, and no code is trusted
