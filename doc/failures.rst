@@ -313,3 +313,41 @@ each, 27 C, 1.2 V) leaves a worst trimmed offset of
 36.1 nA at ff/bcs and 25.1 nA at ss/wcs. The step read between code 0 and a positive code is 0.94 to 1.01
 of the step that the trim procedure takes from the supply current, 0.98 on average at ff/bcs and 0.99 at
 ss/wcs. The offset row at tt (30 samples, same commit) is 37.3 nA, against 27.8 nA with the earlier DAC.
+
+Core bias window
+----------------
+
+The core was widened so that it holds from about 0.7 to 1.5 of its tt bias (M3 at about twice the W/L and a
+lower overdrive, M1 at 20 uA). Points are from zin, func, startup, loops and gain on copies with the reference
+resistor scaled, extracted core, 85 C and 1.08 V.
+
+- A wider M3 at the same gate area (30u/4.5u, schematic, fs at 0.71 of tt) gave an aux margin of 42.3 degrees,
+  a shunt margin of 46.5 degrees and 12.1 % overshoot, because gm3 over the sp capacitance rose and the shunt
+  loop crossed higher. At 1.2 times the area (33u/4.95u) the same point read 48.2 and 52.1 degrees and 8.7 %.
+- M1 back at 15 uA with the wide M3 (same point) gave 41.0 and 42.1 degrees and 17.6 % overshoot, because less
+  gm1 lowers the input-node pole. M1 stays at 20 uA.
+- On the extracted core the low end loses about 7 degrees of aux margin against the schematic (41.3 degrees at
+  fs and 44.0 at ff/wcs, both at 0.70 of tt). The cause is not found, and the case is listed.
+- With M3 at l=4.95u the wake bench at slow_cold stopped on 'timestep too small' at outp just after the enable
+  edge, on both the schematic and the extraction, and func at ss/typical/85 C did the same with the 30u/4.5u
+  sizes. M3 at l=5u with the same W/L runs through (wake-up 1.04 us). The root is not found.
+- The supply at tt rose to 238.2 uA with the ladder DAC and the start-up changes, so the trim procedure's
+  nominal supply was taken again from the tt trim run with no mismatch.
+
+Plain operating point and early ready
+-------------------------------------
+
+- A plain ``.op`` at tt landed at 0.77 uA of reference current with ready, sense, waiting and precharge_b at
+  mid-rail. With precharge_b half on and park low, the vbn precharge's gate switch and its park carried
+  0.66 uA from vdd into pgate. The vbn precharge source now has its own switched diode, so no switch sits on
+  pgate, and the plain op lands on the powered-up state at tt, fast_hot and four far combinations. At
+  slow_cold it still fails: source stepping stops near 0.94 V of supply, where ready rises and the clamps
+  release.
+- On slow supply ramps ready was set at 0.31 V (10 us) and 0.22 V (100 us) at tt, because below threshold dead
+  stayed low and sense floated low. A supply detector, a tap at 5/8 of vdd against a copy of the zero-TC NMOS,
+  now clears the latch. Its first pull-up, a 0.15/8 um PMOS, lost to the comparator near 0.4 V (ready at
+  0.417 V at tt); a 1 Mohm rhigh pull-up gives 0.763 V at tt and 0.690 V at fast_hot (startup bench,
+  ready_supply_v). A tap at 5/9 left ready low at ss/bcs/85 C/1.08 V, where the zero-TC Vgs is largest.
+- Since the vbn precharge moved to its own diode, the reference at tt starts from leakage 2.95 us after the
+  enable edge when the kick follower is left out, so the no-start-up fault no longer fails the startup row at
+  tt. At slow_cold it still never starts (settle 10 us), so the row fails there.
