@@ -451,3 +451,49 @@ row names another run.
      - The model bench powers up in 5 ns steps after such a failure, and falls back to the fit without the
        doublet (its zero placed on its pole) where the doublet fit is unstable. The fallback has its own tests.
      - model bench at fast_cold_wcs; tests/test_model_fit.py
+   * - 55
+     - The core held its rows only from about 0.85 to 1.05 of its tt bias at the hot combinations: below, the
+       lit M3 starves and Zin rises; above, sp falls until the sp sink leaves saturation on the side that
+       carries I0 + I.
+     - serious
+     - M3 at about twice the W/L and a lower overdrive (two 33.3u/5u units a side, 1.33 times the gate area),
+       M1 at 20 uA with a sixth IB1 unit and a tenth input-sink unit. The high end now holds at 1.5 of tt. At
+       0.7 of tt Zin and gain hold, but the aux margin on the extracted core is 41 to 44 degrees and the
+       overshoot 10.3 to 12.6 %. Open at the low end.
+     - ``make bias-window`` (doc/crossings.rst); ``make crossings``
+   * - 56
+     - The reference spans 0.453 to 1.699 of tt over every combination, outside the core's window at both ends
+       (ff devices with wcs passives hot, ss devices with bcs passives).
+     - serious
+     - Open after four attempts (design failures notes, "Bias range, three attempts"). rhigh alone spans 2.12
+       over passives and temperature, so the band needs a current share free of rhigh or a bias trim.
+     - ``make bias-range``; ``make crossings``
+   * - 57
+     - A plain op of the enabled macro landed at 0.77 uA with the start-up logic at mid-rail, because the vbn
+       precharge's gate switch and park fed pgate from vdd when both were half on.
+     - minor
+     - The vbn precharge source has its own switched diode, so nothing switches on pgate. The plain op lands on
+       the powered-up state at tt, fast_hot and four far combinations; at slow_cold source stepping still stops
+       at the clamp release (listed as dc_operating_point).
+     - plain_op bench outside CI (scripts/bias_range.py writes its configuration)
+   * - 58
+     - With ready latched, a set at 0.3 V of supply on a slow ramp would skip the precharge for good; the
+       detector set ready at 0.31 V (10 us ramp) and 0.22 V (100 us ramp) at tt.
+     - serious
+     - A supply detector clears the latch below about 5/8 of vdd against a zero-TC Vgs; ready rises at 0.76 V
+       at tt and 0.69 V at fast_hot.
+     - startup bench (ready_supply_v) at every corner
+   * - 59
+     - The trim DAC's l=10u units moved 1.31 and 0.84 of tt at ff/bcs and ss/wcs while the offsets and the
+       supply moved 1.17 and 0.92, so the worst trimmed offsets there were 98.5 and 53.0 nA.
+     - serious
+     - The DAC is a ladder of vbp units on vbp; its step moves 1.163 and 0.916 of tt, within 1.5 % of the
+       trim procedure's supply-ratio prediction. Worst trimmed offsets 36.1 and 25.1 nA (ladder alone).
+     - ``make trim-process``; the trim bench prints step_measured_na beside step_predicted_na
+   * - 60
+     - With the vbn precharge off pgate, the reference at tt starts from leakage 2.95 us after the enable edge
+       without its kick follower, so the no-start-up fault passes the startup row at tt.
+     - minor
+     - None in the design: the kick is still needed, because at slow_cold the reference without it never
+       starts and the row fails there.
+     - the no_startup fault in CI (startup row, every corner)
