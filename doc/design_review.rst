@@ -497,3 +497,76 @@ row names another run.
      - None in the design: the kick is still needed, because at slow_cold the reference without it never
        starts and the row fails there.
      - the no_startup fault in CI (startup row, every corner)
+
+Review of the changed plan
+--------------------------
+
+One fresh reviewer read the specification and a summary of the changes above (the wider core, the ready
+latch with its supply detector, the vbn precharge diode, the DAC ladder and the extra CI corner), worked by
+hand arithmetic and small numerical models with assumed device parameters, and ran no circuit simulation.
+The cases below are the faults it reported, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - The core's window (0.7 to 1.5 of tt) does not cover the reference's spread (0.453 to 1.699). At 0.453,
+       85 C, the reviewer's model gives 27 to 56 ohm of dark Zin, the lit M3 keeps 4.5 uA, and peaking of 0.7
+       to 1.5 dB.
+     - serious
+     - Open, as cases 55 and 56. The combinations stay rows of the crossing table and are listed.
+     - ``make crossings`` (ff_wcs_85_1v08, ss_bcs_85_1v08)
+   * - 62
+     - The CI corners never reach the ends of the spread: they pair fast devices with bcs and slow with wcs,
+       where the reference's errors partly cancel, and the new corner exercises start-up, not the bias ends.
+     - serious
+     - The worst hot combination of the crossing table becomes a CI corner beside fast_cold_wcs.
+     - ``signoff run signoff/sial_front.toml`` at its five corners
+   * - 63
+     - With M3 at 1.44 times the gm/I for 1.33 times the area, the copies' mismatch grows by 1.25; with an
+       assumed A_VT of 3.5 to 5 mV um the worst of 30 CMRR samples falls below 40 dB with a probability of 30
+       to 89 %.
+     - serious (assumed matching)
+     - None changed: the transistors with the kit's mismatch give 41.73 dB in the worst of 30 lit samples at
+       tt, against 41.58 dB before. The margin is thin and the aim of 43 dB stays listed.
+     - cmrr bench, 30 samples at tt
+   * - 64
+     - The raw offset sigma may exceed the 286 nA that the +-775 nA trim reach allows for 30 samples at 90 %
+       confidence, with IB1 and the copies taking 195 to 272 nA by assumed matching.
+     - serious (assumed matching)
+     - None changed: the trim bench reads a raw sigma of 283 nA and a worst trimmed sample of 32.6 nA over 30
+       samples at tt. The sigma is above the 250 nA aim and is listed with it.
+     - trim bench, 30 samples at tt
+   * - 65
+     - ready rises at 0.69 to 0.76 V of supply, 0.3 V below the lowest specified supply, so on a slow ramp the
+       one precharge is spent before the core has headroom, and a sag between 0.76 and 1.08 V does not clear
+       the latch. A tap at half of vdd was suggested.
+     - minor
+     - Not changed: a lower tap (5/9) already left ready low at ss devices, bcs passives, 85 C and 1.08 V,
+       where the zero-TC Vgs is largest, so half of vdd would fail there too. Listed as ready_low_supply.
+     - startup bench (ready_supply_v)
+   * - 66
+     - The resistor-scaled window sweep moves each sink's degeneration drop with the factor, which the real
+       corners do not, so a sink out of saturation there may be an artefact.
+     - minor
+     - The crossings run the true combinations; the window table is read beside them.
+     - ``make crossings``
+   * - 67
+     - The plan departs from the specification's current split (about 125 uA) without saying so: 234 uA, with
+       40 uA in the input devices and 64 uA in the shunt devices.
+     - minor
+     - Recorded here and in the datasheet's supply figures. The binding row is the 300 uW at tt.
+     - wake bench (power_uw) at tt
+   * - 68
+     - Light during wake-up at a low-bias corner: the lit input is unregulated until the bias reaches about 0.69
+       of its final value at 0.453 of tt.
+     - open risk
+     - The wake bench, which keeps 10 uA of light through the wake-up, was run at ff devices, wcs passives,
+       85 C and 1.08 V and at ss/bcs/85 C.
+     - wake bench at those combinations (doc/crossings.rst)
