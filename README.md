@@ -115,8 +115,8 @@ apart in every routing channel. The other blocks are simulated from their schema
 
 | Block | Size | DRC | LVS |
 |---|---|---|---|
-| sial_core | 103.0 x 397.3 um | clean | match |
-| sial_mirror | 141.2 x 110.7 um | clean | match |
+| sial_core | 108.0 x 400.5 um | clean | match |
+| sial_mirror | 123.7 x 119.7 um | clean | match |
 
 The drawn blocks have their own configurations (signoff/sial_core.toml with the input-node level inside the
 macro, signoff/sial_mirror.toml with the mirror ratio at 0.6 V), where DRC, LVS and extraction (capacitance
