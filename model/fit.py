@@ -231,15 +231,23 @@ def fit_sections(frequency, response, doublet=False):
     return sections, float(error)
 
 
-def fit_sections_with_doublet(frequency, response):
+def fit_sections_with_doublet(frequency, response, top_hz=50e6):
     """fit_sections with the doublet, or, where that fit puts a pole in the right half plane, the plain
-    form with the doublet's zero on its pole, so that it cancels."""
+    form with the doublet's zero on its pole, so that it cancels. Where the plain form does the same over
+    the whole sweep, it is fitted up to top_hz, below the near-cancelling pair that causes it."""
     try:
         return fit_sections(frequency, response, doublet=True)
-    except FitError as error:
-        if "right half plane" not in str(error):
+    except FitError as failure:
+        if "right half plane" not in str(failure):
             raise
-    sections, error = fit_sections(frequency, response)
+    try:
+        sections, error = fit_sections(frequency, response)
+    except FitError as failure:
+        if "right half plane" not in str(failure):
+            raise
+        frequency = np.asarray(frequency, float)
+        chosen = frequency <= top_hz
+        sections, error = fit_sections(frequency[chosen], np.asarray(response)[chosen])
     sections["doublet_zero_hz"] = sections["doublet_pole_hz"] = sections["pole_hz"]
     return sections, error
 

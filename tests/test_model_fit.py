@@ -252,6 +252,28 @@ def test_doublet_fit_falls_back_to_a_cancelled_doublet():
     assert sections["dc"] == pytest.approx(IMPEDANCE_CM["dc"], rel=0.05)
 
 
+def test_doublet_fit_falls_back_to_the_band_below_the_pair(monkeypatch):
+    # where the plain form is unstable over the whole sweep too, as the common-mode impedance was at tt
+    # devices, wcs passives, 85 C and 1.08 V, the plain form is fitted up to top_hz only
+    response = fit.evaluate_sections(IMPEDANCE_CM, FREQUENCY)
+    plain_fit = fit.fit_sections
+    bands = []
+
+    def unstable_over_the_sweep(frequency, data, doublet=False):
+        bands.append((doublet, float(np.max(frequency))))
+        if np.max(frequency) > 50e6:
+            raise fit.FitError("the fit has a pole in the right half plane")
+        return plain_fit(frequency, data, doublet)
+
+    monkeypatch.setattr(fit, "fit_sections", unstable_over_the_sweep)
+    sections, error = fit.fit_sections_with_doublet(FREQUENCY, response, top_hz=50e6)
+    assert bands[:2] == [(True, 1e8), (False, 1e8)]
+    assert len(bands) == 3 and not bands[2][0] and 40e6 < bands[2][1] <= 50e6
+    assert sections["doublet_zero_hz"] == sections["doublet_pole_hz"] == sections["pole_hz"]
+    assert sections["dc"] == pytest.approx(IMPEDANCE_CM["dc"], rel=0.05)
+    assert error < 0.15
+
+
 def test_doublet_fit_keeps_a_good_doublet():
     response = fit.evaluate_sections(IMPEDANCE_CM, FREQUENCY)
     sections, error = fit.fit_sections_with_doublet(FREQUENCY, response)
