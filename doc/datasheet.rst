@@ -109,11 +109,23 @@ Operating conditions
      -
      - pF
 
+The characteristics below hold at the five sign-off corners. Beyond them, the zin, gain, loops, startup and
+func benches were run on the extracted core at all 48 combinations of process (tt, ss, ff, sf, fs), passives
+(typical, bcs, wcs) and temperature (-20 and 85 C) at 1.08 V, and of ff, sf and fs at 1.32 V (``make
+crossings`` on commit ef8554c, doc/crossings.rst). Where the reference current falls below about 0.9 of tt
+(wcs passives, or ff and fs devices at 85 C), the aux-loop phase margin falls to 38.3 to 44.1 degrees
+against 45, and at ff or fs devices with wcs passives at 85 C the input impedance reaches 26.5 to 45.1 ohm
+against 25. The function, bandwidth, peaking, shunt-margin and start-up rows hold at every combination where
+the benches ran through; six combinations left some benches without a figure on a numerical power-up
+failure.
+
 Electrical characteristics
 --------------------------
 
 The table below is generated from the sign-off run named beneath it. The corners are tt (1.2 V, 27 C),
-slow_cold (ss devices, wcs passives, 1.08 V, -20 C) and fast_hot (ff devices, bcs passives, 1.32 V, 85 C).
+slow_cold (ss devices, wcs passives, 1.08 V, -20 C), fast_hot (ff devices, bcs passives, 1.32 V, 85 C),
+fast_cold_wcs (ff devices, wcs passives, 1.32 V, -20 C) and typical_hot_wcs (tt devices, wcs passives, 1.08 V,
+85 C).
 Mismatch rows are 30 fixed-seed samples at tt. Every transistor figure comes from the whole macro with
 sial_core and sial_mirror simulated from their extracted layout (capacitance only) and the other blocks from
 their schematics, including the rows whose limit names the schematic. zin, gain and cmrr are taken dark and
