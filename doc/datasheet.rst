@@ -147,132 +147,132 @@ with 10 uA of DC photocurrent, and Min, Typ and Max cover both.
      - Corners
      - Source
    * - Input impedance at 100 kHz, each input, extracted core
-     - 9.829
-     - 10.3 to 13.78
-     - 16.1
+     - 6.988
+     - 7.24 to 9.893
+     - 22.69
      - ohm
      - at most 25
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Current-gain -3 dB bandwidth, 10 pF source, extracted core
-     - 9.432
-     - 10.66 to 11.01
-     - 12.05
+     - 8.821
+     - 12.03 to 12.48
+     - 13.59
      - MHz
      - at least 3
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Current-gain peaking, 10 pF source, extracted core
-     - 0
-     - 0
-     - 0
+     - -8.686e-07
+     - -8.686e-07 to 0
+     - 0.01469
      - dB
      - at most 1
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Common-mode input current to differential output at 100 kHz, least over mismatch, schematic
-     - 41.58
-     - 46.77 (median)
-     - 82.77
+     - 41.82
+     - 48.22 (median)
+     - 70.99
      - dB
      - at least 40
      - tt mismatch
      - transistors, extracted core and mirror
    * - Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic
-     - 0.89
-     - 18.08 (median)
-     - 27.83
+     - 1.572
+     - 11.59 (median)
+     - 24.06
      - nA
      - at most 60
      - tt mismatch
      - transistors, extracted core and mirror
    * - Enable to output settled within 1 %
-     - 1.004
-     - 1.044
-     - 1.183
+     - 1.036
+     - 1.42
+     - 1.432
      - us
      - at most 2
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Supply current in power-down
-     - 0.4366
+     - 0.4591
      - 
-     - 0.4366
+     - 0.4591
      - uA
      - at most 2
      - fast_hot
      - transistors, extracted core and mirror
    * - Supply power, active
-     - 267.7
-     - 267.7
-     - 267.7
+     - 285.9
+     - 285.9
+     - 285.9
      - uW
      - at most 300
      - tt
      - transistors, extracted core and mirror
    * - Input-referred current noise at 100 kHz, from .noise (stretch)
-     - 3.781
-     - 4.106
-     - 4.403
+     - 3.704
+     - 4.506
+     - 4.819
      - pA/rtHz
      - at most 5
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic (stretch)
-     - 1.33
-     - 1.587 (median)
-     - 2.087
+     - 2.329
+     - 2.774 (median)
+     - 3.217
      - nA
      - at most 30
      - tt mismatch
      - transistors, extracted core and mirror
    * - Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current
-     - 0.9992
-     - 0.9992
-     - 0.9992
+     - 1.001
+     - 1.001
+     - 1.001
      - 
      - at least 0.98, at most 1.02
      - tt
      - transistors, extracted core and mirror
    * - Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current
-     - 0.9925
-     - 0.9992
-     - 1.007
+     - 0.9949
+     - 1.001
+     - 1.015
      - 
      - at least 0.95, at most 1.05
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Phase margin of the auxiliary-amplifier loop, 10 pF source
-     - 48.8
-     - 49.5 to 99.66
-     - 108.4
+     - 41.25
+     - 47.19 to 100.3
+     - 109.3
      - deg
      - at least 45
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Phase margin of the shunt loop, 10 pF source
-     - 52.04
-     - 53.06 to 79.93
-     - 80.23
+     - 49.82
+     - 54.37 to 78.8
+     - 80.76
      - deg
      - at least 45
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Reference current within 2 % of final after a 10 us supply ramp
-     - 0.1936
-     - 0.1936
-     - 0.2226
+     - 0.1265
+     - 0.2483
+     - 0.2695
      - us
      - at most 5
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - transistors, extracted core and mirror
    * - Verilog-A model against the transistors on -3 dB bandwidth
-     - 0.009
-     - 0.017
-     - 0.034
+     - 0
+     - 0.008
+     - 0.05
      - %
      - at most 15
-     - fast_hot, slow_cold, tt
+     - fast_cold_wcs, fast_hot, slow_cold, tt, typical_hot_wcs
      - model against extracted core
    * - Checks failed by the self-checking bench
      - 0
@@ -315,7 +315,7 @@ with 10 uA of DC photocurrent, and Min, Typ and Max cover both.
      - none, listed at tt
      - routed layout
 
-Run: signoff run signoff/sial_front.toml inside .ci/run, in a clean clone of commit ea789b8 ("Name the run under each record plot") on 2026-12-24.
+Run: signoff run signoff/sial_front.toml inside .ci/run, in a clean clone of commit d363518 on 2026-12-25.
 
 .. END GENERATED TABLE
 
@@ -380,8 +380,7 @@ power-down, wake-up, ready and the clamps are included. The model bench of the s
 parameters at each corner from transistor runs with a stiff drive and no photodiode, and then compares the
 model with the 10 pF photodiode against the transistors.
 
-The main parameters at tt, from ``signoff sim signoff/sial_front.toml model --corner tt`` run by
-``make records`` on commit 43030db (extracted core and mirror):
+The main parameters at tt, from the model bench of the CI run of commit d363518 (extracted core and mirror):
 
 .. list-table::
    :header-rows: 1
@@ -390,38 +389,38 @@ The main parameters at tt, from ``signoff sim signoff/sial_front.toml model --co
      - Value at tt
      - Meaning
    * - zin_dm_ohm
-     - 3.84 ohm
+     - 2.13 ohm
      - differential-mode impedance of each input at low frequency
    * - zin_dm_zero_hz
-     - 42.1 kHz
+     - 32.1 kHz
      - where the differential impedance starts to rise
    * - zin_cm_ohm
-     - 4.23 ohm
+     - 2.44 ohm
      - common-mode impedance of each input at low frequency
    * - gain_dc
-     - 0.99918
+     - 1.0014
      - (I(outp) - I(outn)) over (I(inp) - I(inn))
    * - gain_pole_hz, gain_pole_q
-     - 8.90 MHz, 0.50
+     - 9.43 MHz, 0.50
      - low pole pair of the current gain
    * - gain_zero_hz
-     - 24.1 MHz
+     - 24.5 MHz
      - real zero of the current gain
    * - cm_to_dm_at_100khz
-     - -9.83e-5
+     - -8.38e-5
      - differential output over the common-mode current into each input
    * - offset_at_code_zero, trim_step
-     - 24.99 nA, 50.09 nA
+     - 27.67 nA, 52.32 nA
      - offset at code 0 and step per code, no mismatch
    * - supply_current_a, supply_current_pd_a
-     - 223.1 uA, 15.1 nA
+     - 238.2 uA, 16.2 nA
      - supply current enabled and in power-down, without the logic
    * - bias_rise_s, signal_settle_s
-     - 77.8 ns, 183 ns
+     - 101 ns, 248 ns
      - wake-up time constants of the bias and of the signal path
 
-In that run the model's bandwidth with the photodiode was 11.010 MHz against 11.012 MHz for the transistors,
-its Zin at 100 kHz 11.60 ohm against 11.63 ohm, and its wake-up 1.033 us against 1.036 us. The model is a
+In that run the model's bandwidth with the photodiode was 12.476 MHz against 12.477 MHz for the transistors,
+its Zin at 100 kHz 8.24 ohm against 8.26 ohm, and its wake-up 1.392 us against 1.395 us. The model is a
 small-signal model about the dark operating point, and the photocurrent enters only through one compression
 term. Its noise is not modelled.
 

@@ -30,45 +30,55 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run made by `.ci/run` in a clean clone on 2026-12-24 (signoff
-1.6c, commit "Name the run under each record plot"). sial_core and sial_mirror are simulated from their drawn
-layout, extracted with capacitance, and the other blocks from their schematics; signoff words each status "on
-the schematic" while any block is undrawn. So zin, bandwidth and peaking are met on the extracted core. "Where"
-is the corner of the worst figure. Mismatch rows are 30 fixed-seed samples at tt. zin, gain and cmrr run both
-dark and with 10 uA of DC photocurrent, and the loop rows judge every margin printed: differential and common
-mode, dark and lit. The model row is judged at every corner, and the logic and flow rows, which simulate no
-kit corner, at tt. All three configurations ended SIGNOFF PASS in that run.
+The table is `spec/table.md` of the sign-off run made by `.ci/run` in a clean clone on 2026-12-25 (signoff
+1.6c, commit d363518, 22 minutes on 8 cores). It covers five corners: tt, slow_cold and fast_hot of the
+specification, and two combinations of the operating range kept as corners of the project's own,
+fast_cold_wcs (ff devices, wcs passives, 1.32 V, -20 C) and typical_hot_wcs (tt devices, wcs passives, 1.08 V,
+85 C). "Where" is the corner of the worst figure, and mismatch rows are 30 fixed-seed samples at tt.
+
+Every transistor figure comes from the whole macro with sial_core and sial_mirror simulated from their drawn
+layout, extracted with capacitance only, and sial_aux, sial_bias, sial_dac and sial_ctrl (kit standard cells)
+from their schematics. signoff words each status "on the schematic" while any block is undrawn, so the rows
+whose limit says "extracted core" (zin, bandwidth, peaking) are met on the extracted core, and the rows whose
+limit says "schematic" used the same extracted core. The model row compares the Verilog-A model with those
+transistors, the logic rows run the RTL around the model, and the flow rows judge the routed control block.
+sial_mirror and sial_core ended SIGNOFF PASS and sial_front SIGNOFF OPEN, because one row is on the pending
+list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input impedance at 100 kHz, each input, extracted core | at most 25 | 16.101 | ohm | fast_hot | 9.829 | 16.101 | met on the schematic |
-| Current-gain -3 dB bandwidth, 10 pF source, extracted core | at least 3 | 9.4317 | MHz | fast_hot | 9.4317 | 12.045 | met on the schematic |
-| Current-gain peaking, 10 pF source, extracted core | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| Common-mode input current to differential output at 100 kHz, least over mismatch, schematic | at least 40 | 41.579 | dB | tt sample 13 | 41.579 | 82.773 | met on the schematic |
-| Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic | at most 60 | 27.828 | nA | tt sample 26 | 0.89 | 27.828 | met on the schematic |
-| Enable to output settled within 1 % | at most 2 | 1.183 | us | slow_cold | 1.004 | 1.183 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.43664 | uA | fast_hot | 0.43664 | 0.43664 | met on the schematic |
-| Supply power, active | at most 300 | 267.74 | uW | tt | 267.74 | 267.74 | met on the schematic |
-| Input-referred current noise at 100 kHz, from .noise | at most 5 | 4.403 | pA/rtHz | fast_hot | 3.7814 | 4.403 | met on the schematic (stretch) |
-| Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic | at most 30 | 2.087 | nA | tt sample 16 | 1.33 | 2.087 | met on the schematic (stretch) |
-| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.98, at most 1.02 | 0.99925 |  | tt | 0.99925 | 0.99925 | met on the schematic |
-| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 0.99247 |  | fast_hot | 0.99247 | 1.0067 | met on the schematic |
-| Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 48.805 | deg | slow_cold | 48.805 | 108.4 | met on the schematic |
-| Phase margin of the shunt loop, 10 pF source | at least 45 | 52.035 | deg | fast_hot | 52.035 | 80.227 | met on the schematic |
-| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0.22262 | us | slow_cold | 0.19357 | 0.22262 | met on the schematic |
-| Verilog-A model against the transistors on -3 dB bandwidth | at most 15 | 0.034 | % | fast_hot | 0.009 | 0.034 | met on the schematic |
+| Input impedance at 100 kHz, each input, extracted core | at most 25 | 22.694 | ohm | typical_hot_wcs | 6.9876 | 22.694 | met on the schematic |
+| Current-gain -3 dB bandwidth, 10 pF source, extracted core | at least 3 | 8.8208 | MHz | typical_hot_wcs | 8.8208 | 13.585 | met on the schematic |
+| Current-gain peaking, 10 pF source, extracted core | at most 1 | 0.014693 | dB | typical_hot_wcs | -8.6859e-07 | 0.014693 | met on the schematic |
+| Common-mode input current to differential output at 100 kHz, least over mismatch, schematic | at least 40 | 41.82 | dB | tt sample 13 | 41.82 | 70.989 | met on the schematic |
+| Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic | at most 60 | 24.058 | nA | tt sample 16 | 1.572 | 24.058 | met on the schematic |
+| Enable to output settled within 1 % | at most 2 | 1.4315 | us | typical_hot_wcs | 1.0362 | 1.4315 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.45909 | uA | fast_hot | 0.45909 | 0.45909 | met on the schematic |
+| Supply power, active | at most 300 | 285.85 | uW | tt | 285.85 | 285.85 | met on the schematic |
+| Input-referred current noise at 100 kHz, from .noise | at most 5 | 4.8195 | pA/rtHz | fast_hot | 3.704 | 4.8195 | met on the schematic (stretch) |
+| Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic | at most 30 | 3.2166 | nA | tt sample 22 | 2.3291 | 3.2166 | met on the schematic (stretch) |
+| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.98, at most 1.02 | 1.0014 |  | tt | 1.0014 | 1.0014 | met on the schematic |
+| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 1.0154 |  | fast_cold_wcs | 0.99486 | 1.0154 | met on the schematic |
+| Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 41.255 | deg | typical_hot_wcs | 41.255 | 109.33 | missed on the schematic |
+| Phase margin of the shunt loop, 10 pF source | at least 45 | 49.818 | deg | typical_hot_wcs | 49.818 | 80.755 | met on the schematic |
+| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0.26946 | us | slow_cold | 0.12651 | 0.26946 | met on the schematic |
+| Verilog-A model against the transistors on -3 dB bandwidth | at most 15 | 0.05 | % | typical_hot_wcs | 0 | 0.05 | met on the schematic |
 | Checks failed by the self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs in power-down, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 7.1389 | ns | tt | 7.1389 | 7.1389 | met |
 | Worst hold slack, slow and fast corners | at least 0 | 0.1376 | ns | tt | 0.1376 | 0.1376 | met |
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-Every transistor row is met at the three CI corners. The model's bandwidth is within 0.034 % of the
-transistors' at every corner, the logic bench makes 306 checks with none failed, and the routed control block
-has 7.14 ns of setup slack, 0.138 ns of hold slack and no violation. The lit CMRR meets the row with 1.6 dB to spare, short of
-the 43 dB aim. Outside CI the bias range and the crossings are not closed: the reference spans 0.453 to 1.699
-of tt over process, passives and temperature, and the crossings where it is far from tt miss Zin, function,
-the margins or the overshoot aim (doc/crossings.rst). Each open item is on `signoff/pending`, and
+The aux-loop margin is met at tt, slow_cold and fast_hot but misses 45 degrees at both corners of the
+project's own (41.3 degrees at typical_hot_wcs), where the reference runs at 0.66 and 0.67 of its tt current.
+The core was widened for the high end of the bias range (M3 at a lower overdrive, M1 at 20 uA), which the old
+core could not take, and the low end lost margin. Every other row is met at all five corners, all four
+planted faults are caught, and the model's bandwidth is within 0.05 % of the transistors'.
+
+Outside CI, `make crossings` ran all 48 combinations of the operating range and `make bias-window` measured
+the window of bias that the core takes (doc/crossings.rst). The reference still spans 0.453 to 1.699 of tt, and
+where it falls below about 0.9 of tt the aux margin misses (38.3 degrees at the worst); at ff or fs devices
+with wcs passives at 85 C Zin misses too (up to 45.1 ohm). Each open item is on `signoff/pending`, and
 doc/design_review.rst keeps the review cases behind them.
 
 ## Pins
@@ -155,16 +165,15 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, and each 
 | Patch | Slip | Caught by |
 |---|---|---|
 | swapped_outputs.patch | the mirror block's outputs wired to the opposite pins | function_typical (sial_front) |
-| no_startup.patch | the reference's kick follower left out | startup (sial_front), at tt and slow_cold |
+| no_startup.patch | the reference's kick follower left out | startup (sial_front), at slow_cold, where the reference never starts without it |
 | dac_msb_short.patch | the trim DAC's MSB leg tapped from the bit-3 node of its ladder | offset (sial_front) |
 | msb_uninverted.patch | the MSB of the trim code left uninverted in sial_ctrl | logic_bench (sial_front) |
 | dummies_on_signal_nets.patch | the drawn end dummies keep the signal nets of the device beside them | LVS (sial_mirror) |
 | sparse_ties.patch | substrate and well ties every 250 um along a row | LU.b of rules/own_rules.py (sial_mirror) |
 
-The short MSB also moves the model's parameters. In the model bench at tt on a patched copy of the earlier
-DAC (its MSB source drawn at the bit-3 size) the transistors' trim step read -150.59 nA and the offset at
-code 0 -175.7 nA, against 50.09 nA and 24.99 nA on the clean macro, and the model followed them. The model
-bench has not been rerun on the ladder DAC or on its patch.
+The short MSB also moves the model's parameters. In the model bench at tt on a patched copy of the ladder
+DAC, the transistors' trim step read -179.13 nA and the offset at code 0 -208.88 nA, against 52.32 nA and
+27.67 nA on the clean macro in the CI run of commit d363518, and the model followed them.
 
 ## Running
 
@@ -201,8 +210,9 @@ reaches. signoff notes this under each such bench.
 
 `.ci/run` installs make, patch, rsync, pytest, numpy and the klayout Python module where they are missing, runs
 `make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs
-`signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, and prints
-`signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine it took 18 min of
-wall time on 2026-12-24, and all three configurations ended SIGNOFF PASS. Every simulation runs with ngspice's
+`signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, prints the time
+of each, and prints `signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine
+it took 22 min of wall time on 2026-12-25 (19 s, 34 s and 1260 s for the three configurations), with
+sial_mirror and sial_core at SIGNOFF PASS and sial_front at SIGNOFF OPEN. Every simulation runs with ngspice's
 `rshunt=1e12`, because the extracted blocks otherwise stopped some power-ups on 'timestep too small' (design
 failures notes, "Power-up of the extracted blocks").
