@@ -449,7 +449,8 @@ row names another run.
        half plane near 90 MHz.
      - minor
      - The model bench powers up in 5 ns steps after such a failure, and falls back to the fit without the
-       doublet (its zero placed on its pole) where the doublet fit is unstable. The fallback has its own tests.
+       doublet (its zero placed on its pole) where the doublet fit is unstable, and to that fit below 50 MHz
+       where it is unstable over the whole sweep (typical_hot_wcs). The fallbacks have their own tests.
      - model bench at fast_cold_wcs; tests/test_model_fit.py
    * - 55
      - The core held its rows only from about 0.85 to 1.05 of its tt bias at the hot combinations: below, the

@@ -351,3 +351,17 @@ Plain operating point and early ready
 - Since the vbn precharge moved to its own diode, the reference at tt starts from leakage 2.95 us after the
   enable edge when the kick follower is left out, so the no-start-up fault no longer fails the startup row at
   tt. At slow_cold it still never starts (settle 10 us), so the row fails there.
+
+Power-up of the trim bench and the model fit at the new corners
+---------------------------------------------------------------
+
+- The first clean-clone CI run with five corners (commit a02bbb2) left the offset row unmeasured, because trim
+  sample 23 at tt stopped on 'Transient op failed, timestep too small' at outp in both the 10 ns and the 5 ns
+  power-up. Run again by hand with the same header and netlist, it powers up in 2 ns steps (worst trimmed
+  offset of that sample 4.0 nA), so the trim bench now tries 2 ns after 5 ns.
+- The model bench at typical_hot_wcs stopped in the same run: the common-mode impedance fit put a pole in the
+  right half plane with and without the doublet, from a nearly cancelling pair near 90 to 100 MHz at the top of
+  the sweep. The fit now falls back to the plain form up to 50 MHz in that case, and the model row reads
+  0.05 % there.
+- The same run also showed the dac_msb_short fault as "fails without the fault too", only because of the
+  trim sample above. The next run caught all four faults.
