@@ -10,6 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings import read_figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "bias_window"
 BENCHES = ["zin", "func", "startup"]
@@ -29,7 +32,6 @@ CORNERS = {
 }
 
 COPIED = ["cells", "benches", "signoff", "model", "trim", "flow", "scripts"]
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$", re.IGNORECASE)
 
 
 def scaled_copy(factor):
@@ -77,17 +79,11 @@ def run(folder, corner, cores):
 
 
 def figures(folder, corner, bench):
-    values = {}
-    for log in (folder / "runs" / corner / "spec" / bench).glob("*/run.log"):
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                values.setdefault(match.group(1), []).append(float(match.group(2)))
-    return values
+    return read_figures(folder / "runs" / corner / "spec", bench)
 
 
 def point(folder, corner):
-    """The figures that judge one point, or None where a bench printed nothing."""
+    """The figures that judge one point, nan where a bench printed nothing."""
     zin = figures(folder, corner, "zin").get("zin_ohm", [])
     func = figures(folder, corner, "func")
     startup = figures(folder, corner, "startup")

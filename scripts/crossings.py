@@ -16,7 +16,7 @@ CONFIG = OUT / "crossings.toml"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from combinations import operating_range, toml_corners  # noqa: E402
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$", re.IGNORECASE)
 
 # extra figures beside the rows: (bench, figure, heading, worst is the least, target low, target high)
 EXTRAS = [
@@ -56,14 +56,19 @@ def row_status(corner):
     return status
 
 
-def figures(corner, bench):
+def read_figures(spec_folder, bench):
+    """Every 'name = number' line that the bench's runs under a signoff spec folder printed."""
     values = {}
-    for log in (OUT / corner / "spec" / bench).glob("*/run.log"):
+    for log in (spec_folder / bench).glob("*/run.log"):
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line.strip())
             if match:
                 values.setdefault(match.group(1), []).append(float(match.group(2)))
     return values
+
+
+def figures(corner, bench):
+    return read_figures(OUT / corner / "spec", bench)
 
 
 def worst(values, least):
