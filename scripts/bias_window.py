@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings import read_figures  # noqa: E402
+from combinations import toml_corners  # noqa: E402
+from crossings import commit, read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "bias_window"
@@ -57,15 +58,9 @@ def scaled_copy(factor):
         raise SystemExit(f"expected one {REFERENCE} line in sial_bias.sp, found {hits}")
     bias.write_text("\n".join(lines) + "\n")
 
-    corners = []
-    for name, corner in CORNERS.items():
-        if corner is None:
-            continue
-        corners += ["", "[[corner]]", f'name = "{name}"']
-        corners += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}"
-                    for key, value in corner.items()]
+    corners = [{"name": name, **corner} for name, corner in CORNERS.items() if corner is not None]
     (folder / "signoff" / "bias_window.toml").write_text(
-        'include = "signoff/sial_front.toml"\n' + "\n".join(corners) + "\n")
+        "\n".join(['include = "signoff/sial_front.toml"'] + toml_corners(corners)) + "\n")
     return folder
 
 
@@ -121,8 +116,9 @@ def main():
         raise SystemExit(f"unknown corners: {', '.join(unknown)}")
 
     folders = {factor: OUT / f"b{factor:.2f}" for factor in factors}
+    OUT.mkdir(parents=True, exist_ok=True)
+    made_on = commit(not args.report_only, OUT)
     if not args.report_only:
-        OUT.mkdir(parents=True, exist_ok=True)
         for factor in factors:
             folders[factor] = scaled_copy(factor)
         jobs = [(factor, corner) for factor in factors for corner in corners]
@@ -131,14 +127,7 @@ def main():
             for (factor, corner), code in zip(jobs, codes):
                 print(f"b={factor:.2f} {corner}: signoff sim exit {code}", flush=True)
 
-    # the commit that the copies were taken from, kept beside the runs for a later --report-only
-    stamp = OUT / "commit.txt"
-    if not args.report_only:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True).stdout.strip() or "unknown"
-        stamp.write_text(head + "\n")
-    commit = stamp.read_text().strip() if stamp.exists() else "unknown"
-    lines = [f"Run of {datetime.date.today().isoformat()} on commit {commit}, `make bias-window` "
+    lines = [f"Run of {datetime.date.today().isoformat()} on commit {made_on}, `make bias-window` "
              f"(zin, func and startup, no mismatch, reference resistor scaled by 1/b).", "",
              "| Corner | b | Bias / tt | Zin worst (ohm) | func gain | Overshoot (%) | Least Vds/Vdsat | Holds |",
              "|---|---|---|---|---|---|---|---|"]

@@ -16,6 +16,7 @@ CONFIG = OUT / "crossings.toml"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from combinations import operating_range, toml_corners  # noqa: E402
+
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$", re.IGNORECASE)
 
 # extra figures beside the rows: (bench, figure, heading, worst is the least, target low, target high)
@@ -29,9 +30,10 @@ EXTRAS = [
 
 
 def write_configuration():
+    combinations = operating_range()
     OUT.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(['include = "signoff/sial_front.toml"'] + toml_corners(operating_range())) + "\n")
-    return [entry["name"] for entry in operating_range()]
+    CONFIG.write_text("\n".join(['include = "signoff/sial_front.toml"'] + toml_corners(combinations)) + "\n")
+    return [entry["name"] for entry in combinations]
 
 
 def run(corner, cores):
@@ -79,9 +81,9 @@ def worst(values, least):
     return f"{(min(values) if least else max(values)):.3g}"
 
 
-def commit(record):
+def commit(record, folder=OUT):
     """The commit the runs were made on, kept beside them for a later --report-only."""
-    stamp = OUT / "commit.txt"
+    stamp = folder / "commit.txt"
     if record:
         result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
         stamp.write_text((result.stdout.strip() or "unknown") + "\n")

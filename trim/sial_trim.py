@@ -13,7 +13,6 @@ CODE_MAX = 15
 # supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
 NOMINAL_SUPPLY_UA = 238.2
 
-
 # outside this band the bias has not started or the die is broken, and no code is trusted
 SCALE_MIN = 0.5
 SCALE_MAX = 2.0
