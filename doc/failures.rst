@@ -257,8 +257,8 @@ Trim at the process ends, rerun
 trimmed offset of 98.5 nA with ff devices and bcs passives and 53.0 nA with ss devices and wcs passives,
 against 63.1 nA and 34.9 nA on the earlier cut. The trim procedure scales the 50 nA step by the supply
 current, which reads 244 to 275 uA at ff/bcs against 224.7 uA nominal, while the DAC's l=10u units move
-further than that, so samples far from code 0 are left with up to about 8 nA per code. No fix is built.
-The row is met at tt, and the case stays on the pending list as dac_step_tracking.
+further than that, so samples far from code 0 are left with up to about 8 nA per code. No fix was built then.
+The row was met at tt. The ladder DAC closed the case later (see "Trim DAC on a ladder of vbp units").
 
 Ready chatter at fast devices in the cold
 -----------------------------------------
