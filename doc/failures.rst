@@ -365,3 +365,9 @@ Power-up of the trim bench and the model fit at the new corners
   0.05 % there.
 - The same run also showed the dac_msb_short fault as "fails without the fault too", only because of the
   trim sample above. The next run caught all four faults.
+- Earlier, at fast_cold_wcs, the model bench had stopped in its stiff-drive power-up at 10 ns steps, and its
+  common-mode doublet fit had put a pole in the right half plane. A 5 ns retry and the fit without the
+  doublet were added then (``signoff sim ... model --corner fast_cold_wcs``, 0.042 %).
+- In ``make crossings`` the startup bench at ff devices, bcs passives, -20 C and 1.08 V stopped at the clamp
+  release of its 100 ns ramp. Run again in 2 ns steps it powers up, but vbn overshoots to 1.05 V against
+  0.43 V final during the precharge. Not mended; listed under crossings.
