@@ -18,7 +18,7 @@ xbias vdd 0 en en_b vbn vbp vcg ref ready sial_bias
 xaux vdd 0 inp inn ref vbp gpa gna cms cmg en en_b sial_aux
 xcore vdd 0 inp inn gp gn spc snc vbn vbp vcg en en_b clamp clamp_b sial_core
 xmirror vdd 0 inp inn sp sn outp outn en en_b sial_mirror
-xdac vdd 0 vbp inp inn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_dac
+xdac vdd 0 vbp outp outn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_dac
 
 * INJECTION
 * Each pair is v(load side) - v(driver side) and a current into the load side. The n side

@@ -1,4 +1,4 @@
-.subckt sial_dac vdd vss vbp inp inn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0
+.subckt sial_dac vdd vss vbp outp outn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0
 
 * LADDER
 * Every device is a vbp unit on vbp, so the ladder is one composite PMOS of the vbp diode's own
@@ -29,16 +29,17 @@ xenda end vbp node0 vdd sg13_lv_pmos w=10u l=2u      ; terminating leg, matches 
 xendb vss vbp end vdd sg13_lv_pmos w=10u l=2u        ; its 25 nA goes to vss
 
 * STEERING
-* a set bit sends its current into inp, a clear one into inn, so no leg is ever switched off
-xp0 d0 selb0 inp vdd sg13_lv_pmos w=0.5u l=0.13u           ; minimum size, nA currents
-xn0 d0 sel0 inn vdd sg13_lv_pmos w=0.5u l=0.13u
-xp1 d1 selb1 inp vdd sg13_lv_pmos w=0.5u l=0.13u
-xn1 d1 sel1 inn vdd sg13_lv_pmos w=0.5u l=0.13u
-xp2 d2 selb2 inp vdd sg13_lv_pmos w=0.5u l=0.13u
-xn2 d2 sel2 inn vdd sg13_lv_pmos w=0.5u l=0.13u
-xp3 d3 selb3 inp vdd sg13_lv_pmos w=0.5u l=0.13u
-xn3 d3 sel3 inn vdd sg13_lv_pmos w=0.5u l=0.13u
-xp4 d4 selb4 inp vdd sg13_lv_pmos w=0.5u l=0.13u
-xn4 d4 sel4 inn vdd sg13_lv_pmos w=0.5u l=0.13u
+* A set bit sends its current into outp and a clear one into outn, so no leg is ever switched off. The DAC
+* acts after sp and sn, which the ambient loop senses, so that loop cannot cancel the trim.
+xp0 d0 selb0 outp vdd sg13_lv_pmos w=0.5u l=0.13u           ; minimum size, nA currents
+xn0 d0 sel0 outn vdd sg13_lv_pmos w=0.5u l=0.13u
+xp1 d1 selb1 outp vdd sg13_lv_pmos w=0.5u l=0.13u
+xn1 d1 sel1 outn vdd sg13_lv_pmos w=0.5u l=0.13u
+xp2 d2 selb2 outp vdd sg13_lv_pmos w=0.5u l=0.13u
+xn2 d2 sel2 outn vdd sg13_lv_pmos w=0.5u l=0.13u
+xp3 d3 selb3 outp vdd sg13_lv_pmos w=0.5u l=0.13u
+xn3 d3 sel3 outn vdd sg13_lv_pmos w=0.5u l=0.13u
+xp4 d4 selb4 outp vdd sg13_lv_pmos w=0.5u l=0.13u
+xn4 d4 sel4 outn vdd sg13_lv_pmos w=0.5u l=0.13u
 
 .ends sial_dac

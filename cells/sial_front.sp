@@ -11,6 +11,6 @@ xcore vdd vss inp inn gp gn sp sn vbn vbp vcg en en_b clamp clamp_b sial_core
 
 xmirror vdd vss inp inn sp sn outp outn en en_b sial_mirror
 
-xdac vdd vss vbp inp inn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_dac
+xdac vdd vss vbp outp outn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_dac
 
 .ends sial_front
