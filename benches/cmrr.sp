@@ -4,6 +4,7 @@
 .include lib/next_stage.sp
 .include lib/photodiode.sp
 .include lib/pins_static.sp
+.include lib/alc_off.sp
 .include lib/pd_static.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0
 .param light=0 dm=1 cm=0
@@ -14,7 +15,7 @@ iph inn inp dc {light} pwl(0 {light} 1 {light}) ac {dm}
 icmp 0 inp dc 0 ac {cm}
 icmn 0 inn dc 0 ac {cm}
 
-xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track sial_front
 
 .control
 set num_threads=1
@@ -24,13 +25,13 @@ save i(vlp) i(vln)
 * the bias start-up and ready flag act as on silicon; a second op in one circuit lands in a dead state.
 
 * DARK
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 ac lin 1 100k 100k
 let dm_dark = mag(i(vlp) - i(vln)) / 2
 alterparam dm=0
 alterparam cm=1
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 ac lin 1 100k 100k
 let cmrr_dark = 20 * log10(ac1.dm_dark / mag(i(vlp) - i(vln)))
 echo "cmrr_db = $&cmrr_dark"
@@ -39,13 +40,13 @@ echo "cmrr_dark_db = $&cmrr_dark"
 * 10 UA OF PHOTOCURRENT
 alterparam light=10u
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 ac lin 1 100k 100k
 let cm_lit = mag(i(vlp) - i(vln))
 alterparam dm=1
 alterparam cm=0
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 ac lin 1 100k 100k
 let cmrr_lit = 20 * log10(mag(i(vlp) - i(vln)) / 2 / ac3.cm_lit)
 echo "cmrr_db = $&cmrr_lit"

@@ -4,6 +4,7 @@
 .include lib/next_stage.sp
 .include lib/photodiode.sp
 .include lib/pins_static.sp
+.include lib/alc_off.sp
 .include lib/pd_static.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0
 .param light=0
@@ -12,7 +13,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 iph inn inp dc {light} pwl(0 {light} 1 {light}) ac 1
 
-xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track sial_front
 
 .control
 set num_threads=1
@@ -22,7 +23,7 @@ set num_threads=1
 save i(vlp) i(vln)
 
 * DARK
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 ac dec 40 10k 100meg
 let response = mag(i(vlp) - i(vln)) / 2
 meas ac low find response at=10k
@@ -38,7 +39,7 @@ echo "gain_10k = $&low"
 * 10 UA OF PHOTOCURRENT
 alterparam light=10u
 reset
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 ac dec 40 10k 100meg
 let response = mag(i(vlp) - i(vln)) / 2
 meas ac low_lit find response at=10k

@@ -3,6 +3,7 @@
 .include lib/next_stage.sp
 .include lib/photodiode.sp
 .include lib/pins_static.sp
+.include lib/alc_off.sp
 .include lib/pd_static.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0
 .param light=0 pol=180 aux_v=0 aux_i=0 shunt_v=0 shunt_i=0 cmfb_v=0 cmfb_i=0
@@ -12,13 +13,14 @@ rsup vsup vdd 0.5
 iph inn inp dc {light} pwl(0 {light} 1 {light})
 
 * THE MACRO, WIRED AS SIAL_FRONT WITH BREAK POINTS
-xctrl vdd 0 pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
-+ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_ctrl
+xctrl vdd 0 pd trim4 trim3 trim2 trim1 trim0 ready alc_en alc_track en en_b clamp clamp_b
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 alc_on alc_on_b pre pre_b trk trk_b sial_ctrl
 xbias vdd 0 en en_b vbn vbp vcg ref ready sial_bias
 xaux vdd 0 inp inn ref vbp gpa gna cms cmg en en_b sial_aux
 xcore vdd 0 inp inn gp gn spc snc vbn vbp vcg en en_b clamp clamp_b sial_core
 xmirror vdd 0 inp inn sp sn outp outn en en_b sial_mirror
 xdac vdd 0 vbp outp outn sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_dac
+xalc vdd 0 inp inn sp sn vbn vbp alc_on alc_on_b pre pre_b trk trk_b sial_alc
 
 * INJECTION
 * Each pair is v(load side) - v(driver side) and a current into the load side. The n side
@@ -63,14 +65,14 @@ foreach lightlevel 0 10u
     * AUX LOOP, BROKEN AT GP AND GN
     alterparam aux_v=1
     reset
-    optran 1 0 0 10n 8u 4u
+    optran 1 0 0 5n 8u 4u
     ac dec 40 10k 1g
     let tv = -(v(gpa) + sgn * v(gna)) / (v(gp) + sgn * v(gn))
     set vplot = $curplot
     alterparam aux_v=0
     alterparam aux_i=1
     reset
-    optran 1 0 0 10n 8u 4u
+    optran 1 0 0 5n 8u 4u
     ac dec 40 10k 1g
     let returned = (i(vinjgp) + sgn * i(vinjgn)) / 2
     let ti = returned / (1 - returned)
@@ -91,14 +93,14 @@ foreach lightlevel 0 10u
     * SHUNT LOOP, BROKEN AT SP AND SN
     alterparam shunt_v=1
     reset
-    optran 1 0 0 10n 8u 4u
+    optran 1 0 0 5n 8u 4u
     ac dec 40 10k 1g
     let tv = -(v(spc) + sgn * v(snc)) / (v(sp) + sgn * v(sn))
     set vplot = $curplot
     alterparam shunt_v=0
     alterparam shunt_i=1
     reset
-    optran 1 0 0 10n 8u 4u
+    optran 1 0 0 5n 8u 4u
     ac dec 40 10k 1g
     let returned = (i(vinjsp) + sgn * i(vinjsn)) / 2
     let ti = returned / (1 - returned)
@@ -120,14 +122,14 @@ foreach lightlevel 0 10u
   * AUX AMPLIFIER CMFB LOOP, BROKEN BETWEEN CMS AND CMG
   alterparam cmfb_v=1
   reset
-  optran 1 0 0 10n 8u 4u
+  optran 1 0 0 5n 8u 4u
   ac dec 40 10k 1g
   let tv = -v(cms) / v(cmg)
   set vplot = $curplot
   alterparam cmfb_v=0
   alterparam cmfb_i=1
   reset
-  optran 1 0 0 10n 8u 4u
+  optran 1 0 0 5n 8u 4u
   ac dec 40 10k 1g
   let returned = i(vinjcm)
   let ti = returned / (1 - returned)

@@ -3,6 +3,7 @@
 .include lib/pin_driver.sp
 .include lib/photodiode.sp
 .include lib/pins_static.sp
+.include lib/alc_off.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param ramp=10u pd_high=0 pd_fall=5u powered=0
 
@@ -24,7 +25,7 @@ vpd spd 0 dc 0 pwl(0 {pd_high*vdd} {pd_fall} {pd_high*vdd} {pd_fall+10n} 0)
 xdrivepd spd pd vdd 0 pin_driver
 iph inn inp dc 0
 
-xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track sial_front
 
 .control
 set num_threads=1
@@ -123,7 +124,7 @@ alterparam pd_high=0
 alterparam powered=1
 reset
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids]
-optran 1 0 0 10n 8u 4u
+optran 1 0 0 5n 8u 4u
 op
 let reference_optran_ua = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids]) * 1e6
 echo "reference_optran_ua = $&reference_optran_ua"

@@ -5,7 +5,9 @@ SIAL-Front is a fully differential current buffer for the photodiode of a wearab
 sensor, built as a hard macro on IHP SG13G2. It holds both terminals of a 10 pF photodiode at about 0.25 V
 with an input impedance below 25 ohm and no compensation capacitor, and hands the photocurrent with unity
 gain to a next stage whose two inputs sit at 0.6 V. A power-down pin brings it to a defined quiescent state,
-and a signed 5-bit trim code cancels its output offset.
+and a signed 5-bit trim code cancels its output offset. An ambient-light cancellation loop can take up to
+10 uA of ambient photocurrent during an ambient phase and hold it while the LED is on, so that only the LED's
+light reaches the outputs.
 
 The buffer is the double negative-feedback current buffer. An auxiliary amplifier drives the gate of each
 common-gate input device, and a shunt-shunt loop through a folded level shifter drains the signal current
@@ -16,22 +18,23 @@ Block diagram
 
 ::
 
-     trim4..trim0   pd
-          |         |     +-----------+   en, en_b, clamp, clamp_b    ready
-          +---------+---->| sial_ctrl |-----------------------+----------+
-                          +-----+-----+   sel, selb            |          |
-                                |                        +-----+-----+    |
-                                |                        | sial_bias |----+--- vbn, vbp, vcg, ref
-                                v                        +-----------+
-     inp o----+------+----> sial_dac  (trim current into inp or inn)
-              |      |
-            10 pF    +----> sial_aux  (inp, ref, inn -> gp, gn)
-       (photodiode)  |           | gp, gn
-              |      +----> sial_core  (M1 inputs, IB1, folded M2, sinks, clamps)
-              |      |           | sp, sn
-     inn o----+------+----> sial_mirror (M3 on inp and inn, M4, M5, NMOS mirrors) ----> outp, outn
+     trim4..trim0  pd  alc_en alc_track
+          |        |     |      |     +-----------+  en, clamp, sel, selb       ready
+          +--------+-----+------+---->| sial_ctrl |---------------------+---------+
+                                      +-----+-----+  alc_on, pre, trk   |         |
+                                            |                     +-----+-----+   |
+                                            |                     | sial_bias |---+--- vbn, vbp, vcg, ref
+                                            |                     +-----------+
+     inp o----+------+----> sial_aux  (inp, ref, inn -> gp, gn)
+              |      |           | gp, gn
+            10 pF    +----> sial_core  (M1 inputs, IB1, folded M2, sinks, clamps)
+       (photodiode)  |           | sp, sn
+              |      +----> sial_mirror (M3 on inp and inn, M4, M5, NMOS mirrors) --+--> outp, outn
+              |      |           | sp, sn                                           |
+     inn o----+------+----> sial_alc (held source at inn, sink at inp, senses sp - sn)
+                                                              sial_dac (trim) ------+
 
-sial_core and sial_mirror are drawn and extracted. sial_aux, sial_bias and sial_dac are transistor
+sial_core and sial_mirror are drawn and extracted. sial_aux, sial_bias, sial_dac and sial_alc are transistor
 schematics, and sial_ctrl is RTL mapped onto the kit's standard cells.
 
 .. image:: sial_core_layout.png
@@ -63,6 +66,12 @@ Pins
    * - trim4..trim0
      - digital input
      - signed two's-complement trim code c from -16 to 15
+   * - alc_en
+     - digital input
+     - ambient-light cancellation on, active high; low leaves the buffer as without it
+   * - alc_track
+     - digital input
+     - high during the ambient phase, low to hold the ambient current
 
 Currents are positive into inp and inn and positive out of outp and outn into the load. A photocurrent I
 that enters inp and leaves inn gives I(outp) - I(outn) = 2I.
@@ -345,15 +354,18 @@ time, which is measured to 1 % settling, so a receiver should not sample the out
 Trim
 ----
 
-The DAC steers binary-weighted currents (25 nA to 400 nA at the nominal bias) into inp or inn, so no source
+The DAC steers binary-weighted currents (25 nA to 400 nA at the nominal bias) into outp or outn, so no source
 is ever switched off and the step is the same in both directions. At code c it adds (50 c + 25) nA to
-I(inp) - I(inn), and its step follows the die's bias current. The weights come from a ladder in which every
+I(outp) - I(outn), which is the same as adding it to I(inp) - I(inn), and its step follows the die's bias
+current. It acts after the shunt-device gates that the ambient loop senses, so the loop cannot cancel it. Its
+775 nA leave the macro as common mode, 387.5 nA into each output, which the next stage takes at 0.6 V. The weights come from a ladder in which every
 device is a vbp unit (10u/2u) on vbp, so the step keeps its ratio to the bias lines over process.
 
 The trim procedure (trim/sial_trim.py) needs one measurement: the differential output offset at code 0 and
 the supply current, both at 27 C and 1.2 V, dark. It scales the 50 nA step by the supply current against
 its nominal value, rounds the code that cancels the offset, and clips it to -16 and 15. A supply current
-outside half to twice nominal means a dead or broken bias, and no code is picked.
+outside half to twice nominal means a dead or broken bias, and no code is picked. A chip that uses the ambient
+loop is trimmed in hold after an ambient phase with the LED off, against the nominal supply of that mode.
 
 The trim transfer below is the model over all 32 codes at each corner, with seven codes of the whole macro on
 transistors at tt, from ``make records`` (records/run_records.py, results in records/results.rst).

@@ -571,3 +571,129 @@ The cases below are the faults it reported, with what was done about each.
      - The wake bench, which keeps 10 uA of light through the wake-up, was run at ff devices, wcs passives,
        85 C and 1.08 V and at ss/bcs/85 C.
      - wake bench at those combinations (doc/crossings.rst)
+
+Ambient-light cancellation
+--------------------------
+
+The ambient loop's plan was reviewed before it was filed, and cases 44 to 50 below are that review's. The
+circuit chosen for sial_alc then went to one more fresh reviewer, who read only the specification, the plan and
+the chosen circuit, worked by hand and with single-device ngspice runs on the kit's models, and found cases 76
+to 83. Cases 69 to 75 belong to the plan's own review of the operating-range work. Figures are from ``signoff
+sim`` runs of the landed block at the named corner unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - 10 uA of ambient held by a sink at inp and a source at inn on two hold capacitors: the loop senses only
+       sp - sn, fixes their sum, and lets their split drift. A 13.4/6.6 uA split puts 3.4 uA of common-mode
+       current into both inputs and starves the lit M3 at low bias.
+     - serious
+     - One held PMOS source at inn (xmem). A replica on the same gate at 1:8 feeds an NMOS mirror whose
+       output xsink sinks at inp, so the loop holds one degree of freedom. The common-mode current left is
+       0.074 uA at tt and 0.126 uA at slow_cold with 10 uA held.
+     - alc_acquire bench (alc_cm_ua, row alc_common_mode); the planted fault alc_sink_half.patch
+   * - 45
+     - slow_cold, 0.1 uA of ambient, first ambient phase after wake-up: the memory gm falls, the crossing drops
+       to 21 to 32 kHz and the hold node slews from the rail, 11 to 17 us against 10 us.
+     - serious
+     - A standing current of about 2.4 uA in xmem with a matching fixed sink (xfixn) and source (xfixp), and a
+       precharge that puts the hold node on a diode copy of xmem at its standing current. Acquisition from
+       wake-up with 0.1 uA: 4.2 us at tt, 6.3 us at slow_cold.
+     - alc_acquire bench (acquire_wake_us, row alc_acquire)
+   * - 46
+     - alc_sampled_noise at tt: the loop freezes every noise inside its bandwidth, so the front end, the
+       sense stage and kT/C add up to 2.8 nA against a 1 nA aim.
+     - serious
+     - The aim is 2.5 nA input-referred at tt, estimated from .noise of the tracking loop plus kT/C.
+     - alc_noise bench (row alc_sampled_noise)
+   * - 47
+     - alc_residual over 30 samples: the sense stage's offset reaches the outputs as gm3 x Vos, 400 nA sigma
+       with 10 um2 input devices.
+     - serious
+     - Input devices of 100 um2 each (xsensep, xsensen). The trim DAC acts at the outputs, after the sensed
+       point, and the code is picked in hold.
+     - alc_residual bench, 30 samples at tt (row alc_residual)
+   * - 48
+     - ppg_cycle at fast_hot: a 0.5 % aim at every corner is tighter than the charge gain there, and cutting the
+       integral at the pulse end loses 0.84 %.
+     - serious
+     - The charge is taken against the held output just before the pulse and integrated to 0.5 us past its
+       end. 0.5 % at tt, the function row's tolerance elsewhere. 1.0014 at tt.
+     - ppg_cycle bench (rows ppg_cycle_typical, ppg_cycle)
+   * - 49
+     - CI time: five corners bring the run near 30 minutes before the ALC rows, and a mismatch run of them at
+       every corner would pass it.
+     - minor
+     - The residual's 30 samples run at tt only, with the three ambient levels as steps in one transient.
+     - the CI log's time per configuration
+   * - 50
+     - Hold capacitor area: sized from the noise aim with the sink's gm, the sink's capacitor is 41 pF.
+     - minor
+     - One held gate. The capacitor is 5 pF of cap_cmim (58 x 58 um), half the plan's, for acquisition speed
+       at the block's current; its kT/C is part of the noise estimate.
+     - alc_noise bench
+   * - 76
+     - Acquisition with Rm of 20 kOhm and a 1:6 single-stage transconductor: the memory gm is 16 to 17 uS at
+       1.1 uA and 28 to 45 uS at 11 uA, the crossing 31 to 88 kHz, and the 0.83 uA output slews the 0.3 to
+       0.41 V gate step in 3.6 to 5 us. A tanh model gives 12 to 31 us to 1 %.
+     - serious
+     - Standing current 2.4 uA with Rm near 10 kOhm (eight 82 kOhm rhigh units), and a Miller integrator
+       whose second stage drives the hold node. Crossing 158 kHz dark and 256 kHz with 10 uA at tt,
+       acquisition 4.2 us from wake-up and 1.7 us from a hold at tt.
+     - alc_ac bench (crossing_dark_khz, crossing_lit_khz); alc_acquire bench
+   * - 77
+     - The single-stage transconductor's DC gain (35 to 180) leaves gm3 x dh / A at the output, 0.41 to
+       0.86 uA between 0.1 and 10 uA of ambient, which one trim code cannot cancel.
+     - serious
+     - The Miller integrator's two stages give a loop gain of 150 to 210 at 1 kHz and an integrator below
+       that. The held output moves by a few nA between the ambients.
+     - alc_residual bench (residual at 0.1, 1 and 10 uA)
+   * - 78
+     - Droop: an off pull-up and the switch's NMOS at Vgs = 0 leak 10 to 500 times the 10 pA budget into a
+       plain hold node.
+     - serious
+     - The hold node is driven by the second stage, so leakage matters only on the Miller node (trip), which
+       moves by millivolts. The sampling switch is a T whose middle node sits on a replica of trip's level
+       in hold. The second stage's input device is 4 um2, because a 128 um2 one leaked 24 pA at fast_hot
+       through its gate. Droop over 100 us with 10 uA held: 5.3 nA at tt.
+     - alc_hold bench (droop_na, row alc_droop)
+   * - 79
+     - The precharge from an Is/4 diode takes about 20 us, and at wake-up the balancing sources run while the
+       memory device is still off, a 2 uA error for about 15 us.
+     - serious
+     - The precharge puts the hold node on a diode copy of one xmem finger at Is/8 and the Miller node on the
+       replica of its own level, so both sides of the capacitor start at the tracking point for the standing
+       current. sial_ctrl holds the precharge from alc_on rising until the first ambient phase after ready.
+     - alc_acquire bench (acquire from wake-up); logic bench (precharge during wake-up)
+   * - 80
+     - Power at tt with 10 uA held has no margin against 300 uW on the present core.
+     - serious
+     - The replica runs at 1:8. The block still takes about 9.8 uA of its own, and the macro reads 312.6 uW
+       with 10 uA held at tt (299.6 uW tracking in the dark). The core must give back about 10 uA; listed as
+       alc_power.
+     - alc_hold bench (alc_power_uw, row alc_power)
+   * - 81
+     - A long switch's charge injection depends on the held level, about 40 nA of output spread.
+     - minor
+     - The inner switch of the T is 0.5 um wide at minimum length. Dummies were tried and left out, because an
+       on dummy leaked 2 to 3 pA at fast_hot.
+     - alc_residual bench (residual at 0.1, 1 and 10 uA)
+   * - 82
+     - With the trim DAC at the outputs its whole 775 nA reaches the loads as common mode, 387.5 nA into each
+       output, where the core rejected it at the inputs.
+     - minor
+     - Stated in the datasheet. The next stage holds both outputs at 0.6 V and takes it.
+     - datasheet, trim section
+   * - 83
+     - The mirror that makes the sink at inp has its diode near 0.45 V and its output at 0.25 V, a 5 to 11 %
+       error, so 0.5 to 1.1 uA of common-mode current at 10 uA held.
+     - minor
+     - Long (4 um) degenerated mirror devices. The common-mode current with 10 uA held is 0.074 uA at tt.
+     - alc_acquire bench (alc_cm_ua, row alc_common_mode)

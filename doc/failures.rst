@@ -371,3 +371,54 @@ Power-up of the trim bench and the model fit at the new corners
 - In ``make crossings`` the startup bench at ff devices, bcs passives, -20 C and 1.08 V stopped at the clamp
   release of its 100 ns ramp. Run again in 2 ns steps it powers up, but vbn overshoots to 1.05 V against
   0.43 V final during the precharge. Not mended; listed under crossings.
+
+Power-up with the ambient-loop control logic
+--------------------------------------------
+
+Once sial_ctrl gained the ambient-loop phases (a kit latch and two lines of ten delay cells), the 10 ns
+power-up (``optran``) of every AC bench stopped on 'Transient op failed, timestep too small' at outp at tt, even
+with sial_alc taken out of the netlist. The old sial_ctrl powered up in 10 s. Taking out either the latch or the
+delay lines alone did not help, and neither did a 100 ohm load in place of 10 ohm. In 5 ns steps every case
+powered up (zin at tt in 24 s against 10 s), so every power-up in the benches, the trim bench and the model
+bench now starts at 5 ns. The lines were then cut to three delay cells (below), and the 10 ns step was not
+tried again.
+
+Solver stops at the ambient-loop phase edges
+--------------------------------------------
+
+With alc_en high, the transients of the ambient-loop benches stopped on 'timestep too small' at outp at
+pin edges (pd falling, alc_track rising or falling). In every dump of the last steps only the pin driver's first
+inverter had begun to switch, so the stop is in the linear solve, not in the circuit's response.
+
+- With the delay lines at ten cells the ppg_cycle transient stopped at the first alc_track edge, and with three
+  or none it ran past it, so the lines were cut to three cells (a gap of 1.23 ns at tt at gate level). The logic
+  bench's co-simulation bridges now switch in 0.2 ns, because with 2 ns edges the phases overlapped across the
+  shorter gap.
+- The stops then moved between edges as the solver settings changed. At tt we tried abstol and vntol, method=trap,
+  maxord=2, a 2 ns step, 100 ns edges on alc_track, pivot thresholds and KLU. Some ran one transient through,
+  none ran every edge of alc_acquire, alc_hold and ppg_cycle, and which edge stopped changed from setting to
+  setting. Taking the kit latch out of the netlist, or driving alc_track through 1 kohm without the inverters,
+  ran the hold transient's first edge, but neither is the product or a bench the project accepts.
+- The ambient-loop transient benches therefore run through benches/deck_retry.py, which runs the deck again
+  with the next solver setting only after a stop on the time step and prints the setting used
+  (``solver_setting``), and the residual bench does the same inside its session. The cause is not found, and
+  the retries are listed in signoff/pending as ``alc_solver_retries``.
+
+Operating point read before an AC run
+-------------------------------------
+
+The first alc_ac bench read the hold node with ``op`` after the power-up and then ran ``ac`` in the same
+circuit. The AC run powered up again from that solution and landed in a state with 46 kohm at inp, so the
+ambient loop read a gain of 2000 from 10 kHz to 10 MHz. The bench now resets and powers up again between
+the two, as every other AC bench does, and reads a crossing of 158 kHz and 77.7 degrees dark at tt.
+
+Leakage into the hold stage
+---------------------------
+
+- A 128 um2 PMOS for the hold stage's input, shaped like the memory device so that its trip point would be the
+  memory gate's level, leaked 13 pA at tt and 24 pA at fast_hot through its gate into the floating Miller node,
+  17 nA of droop over 100 us at tt. A 4 um2 NMOS still leaked 19 pA. The stage is now a 4 um2 PMOS, and the
+  precharge puts the hold node and the Miller node each on a diode copy of its own level.
+- Dummies beside the inner sampling switch leaked 2 to 3 pA at fast_hot while on, and were left out.
+- The first sense stage loaded its pair with an NMOS mirror. Its output must sit at the hold stage's trip
+  point near vdd - 0.45 V, above the pair's source, so the currents are folded to a PMOS mirror.

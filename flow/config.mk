@@ -21,6 +21,9 @@ export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.5
 
+# DELAY LINES
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)dont_touch.tcl
+
 # ROUTING
 # The platform's own tracks miss the cells' grid and slow the router down.
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl

@@ -19,6 +19,9 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 FIGURE = re.compile(r"^(setup_slack_ns|hold_slack_ns)\s*=\s*(\S+)\s*$", re.M)
+GENERATED = ROOT / "cells" / "sial_ctrl.sp"
+# instantiated in the RTL for the break-before-make gap, and kept by flow/dont_touch.tcl
+KEPT_CELLS = ("sg13g2_dlygate4sd3_1", "sg13g2_dlhrq_1")
 
 # OpenSTA reports an unconstrained design with a slack of about 1e30
 LARGEST_SLACK_NS = 1000.0
@@ -86,6 +89,25 @@ def count_route_violations(drc_report, route_metrics):
     return markers + counts["detailedroute__antenna__violating__nets"]
 
 
+def kept_cells(generated, routed, masters=KEPT_CELLS):
+    """Instances of each kept master in the generated SPICE netlist, which must all reach the routed
+    Verilog netlist unchanged."""
+    try:
+        spice, verilog = generated.read_text(), routed.read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read a netlist: {error}") from None
+    counts = {}
+    for master in masters:
+        expected = len(re.findall(rf"^x\S*\s.*\s{re.escape(master)}\s*$", spice, re.M))
+        found = len(re.findall(rf"^\s*{re.escape(master)}\s", verilog, re.M))
+        if expected == 0:
+            raise FlowError(f"{generated} holds no {master}")
+        if found != expected:
+            raise FlowError(f"the routed block holds {found} {master}, the generated netlist {expected}")
+        counts[master] = found
+    return counts
+
+
 # STEPS
 def run(command, log_path, env):
     with open(log_path, "w") as log:
@@ -140,6 +162,7 @@ def main():
 
         slacks = {corner: time_corner(corner, results, work, env) for corner in CORNERS}
         violations = count_route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.json")
+        kept = kept_cells(GENERATED, results / "6_final.v")
     except FlowError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
@@ -149,6 +172,7 @@ def main():
     print(f"setup_slack_ns = {worst(slacks, 'setup_slack_ns'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'hold_slack_ns'):.4f}")
     print(f"violations = {violations}")
+    print("kept: " + ", ".join(f"{count} {master}" for master, count in kept.items()))
     print(f"layout: {results / '6_final.gds'}")
     return 0
 

@@ -364,3 +364,53 @@ def fit_wake(ready_time, wake_time, ready_level):
         else:
             low = middle
     return bias_rise, math.sqrt(low * high)
+
+
+# AMBIENT LOOP
+
+def acquisition_time_constant(time, current, grid=301, iterations=60):
+    """Time constant (s) of an output current settling as a + b exp(-(t - t0) / tau) from the first
+    sample, such as the ambient loop's acquisition. The record must hold several time constants."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    if time.ndim != 1 or time.shape != current.shape:
+        raise FitError("the acquisition needs one current for each time")
+    if len(time) < 20:
+        raise FitError(f"{len(time)} points, too few for an acquisition")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)):
+        raise FitError("the acquisition has a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not rise through the acquisition")
+    elapsed = time - time[0]
+    span = elapsed[-1]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+        residual = current - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    # coarse logarithmic search, then a golden-section search around the best point
+    candidates = span * np.logspace(-3, 0, grid)
+    costs = [solve(tau)[0] for tau in candidates]
+    best = int(np.argmin(costs))
+    if best in (0, grid - 1):
+        raise FitError("no time constant inside the record")
+    low, high = math.log(candidates[best - 1]), math.log(candidates[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(first))[0] < solve(math.exp(second))[0]:
+            high = second
+        else:
+            low = first
+    tau = math.exp(0.5 * (low + high))
+    cost, (_, step) = solve(tau)
+
+    if step == 0 or abs(step) <= 1e-9 * np.max(np.abs(current)):
+        raise FitError("the current does not move")
+    if tau > span / 3:
+        raise FitError(f"the record of {span:.3g} s does not hold three time constants of {tau:.3g} s")
+    if math.sqrt(cost / len(time)) > 0.02 * abs(step):
+        raise FitError("the current does not settle as a first-order acquisition")
+    return tau

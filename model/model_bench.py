@@ -25,10 +25,10 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted du
 # can land in a state that the powered-up macro never reaches.
 POWER_UP = "optran 1 0 0 {step}n 8u 4u"
 
-# At ff devices, wcs passives, -20 C and 1.32 V the stiff-drive power-up stops on 'timestep too small'
-# with 10 ns steps and runs through with 5 ns, as some trim samples do. A deck is run again with the
-# finer step only after such a failure.
-POWER_UP_STEPS_NS = (10, 5)
+# Since the ambient-loop phases joined the control logic, the 10 ns power-up of the macro stops on
+# 'timestep too small', so every deck powers up in 5 ns steps, and in 2 ns steps only after such a
+# failure.
+POWER_UP_STEPS_NS = (5, 2)
 
 # the two parameters whose names the interface fixes get their unit when printed
 PRINTED = {"trim_step": "trim_step_a", "offset_at_code_zero": "offset_at_code_zero_a"}
@@ -39,15 +39,15 @@ CODES = {-1: (1, 1, 1, 1, 1), 0: (0, 0, 0, 0, 0), 1: (0, 0, 0, 0, 1)}
 MACRO = """\
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 0.5
-xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 {top}
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track {top}
 """
 
 MODEL_TOP = """\
-.subckt sial_front_macro vdd vss inp inn outp outn pd trim4 trim3 trim2 trim1 trim0
-xctrl vdd vss pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
-+ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_ctrl
+.subckt sial_front_macro vdd vss inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track
+xctrl vdd vss pd trim4 trim3 trim2 trim1 trim0 ready alc_en alc_track en en_b clamp clamp_b
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 alc_on alc_on_b pre pre_b trk trk_b sial_ctrl
 nmodel vdd vss inp inn outp outn en en_b clamp clamp_b sel4 sel3 sel2 sel1 sel0
-+ selb4 selb3 selb2 selb1 selb0 ready sial_front_fitted
++ selb4 selb3 selb2 selb1 selb0 ready alc_on alc_on_b pre pre_b trk trk_b sial_front_fitted
 .ends sial_front_macro
 """
 
@@ -123,12 +123,13 @@ LOGIC = """\
 .include {netlist}
 .include {root}/benches/lib/pin_driver.sp
 .include {root}/benches/lib/pins_static.sp
+.include {root}/benches/lib/alc_off.sp
 .include {root}/benches/lib/pd_static.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=1 ready_high=0
 vsup vdd 0 {{vdd}}
 vready ready 0 {{ready_high*vdd}}
-xctrl vdd 0 pd trim4 trim3 trim2 trim1 trim0 ready en en_b clamp clamp_b
-+ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 sial_ctrl
+xctrl vdd 0 pd trim4 trim3 trim2 trim1 trim0 ready alc_en alc_track en en_b clamp clamp_b
++ sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 alc_on alc_on_b pre pre_b trk trk_b sial_ctrl
 .control
 set num_threads=1
 op
@@ -253,8 +254,9 @@ def model_card(parameters):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     photodiode = ROOT / "benches" / "lib" / "photodiode.sp"
-    static = [ROOT / "benches" / "lib" / "pins_static.sp", ROOT / "benches" / "lib" / "pd_static.sp"]
-    wake_pins = [ROOT / "benches" / "lib" / "pins_static.sp"]
+    static = [ROOT / "benches" / "lib" / "pins_static.sp", ROOT / "benches" / "lib" / "alc_off.sp",
+              ROOT / "benches" / "lib" / "pd_static.sp"]
+    wake_pins = [ROOT / "benches" / "lib" / "pins_static.sp", ROOT / "benches" / "lib" / "alc_off.sp"]
 
     # TRANSISTORS, STIFF DRIVE
     run_powering_up(folder, "stiff", lambda power_up: STIFF_CONTROL.format(power_up=power_up),

@@ -3,12 +3,15 @@
 `include "constants.vams"
 
 module sial_front_model(vdd, vss, inp, inn, outp, outn, en, en_b, clamp, clamp_b,
-                        sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb2, selb1, selb0, ready);
+                        sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb2, selb1, selb0, ready,
+                        alc_on, alc_on_b, pre, pre_b, trk, trk_b);
 
 inout vdd, vss, inp, inn, outp, outn, ready;
 input en, en_b, clamp, clamp_b, sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb2, selb1, selb0;
+input alc_on, alc_on_b, pre, pre_b, trk, trk_b;
 electrical vdd, vss, inp, inn, outp, outn, en, en_b, clamp, clamp_b;
 electrical sel4, sel3, sel2, sel1, sel0, selb4, selb3, selb2, selb1, selb0, ready;
+electrical alc_on, alc_on_b, pre, pre_b, trk, trk_b;
 
 // Input ports behind their on-switches, the filter states and the wake-up states. Each filter state
 // carries a current as volts at 1 V per uA, so that the simulator's voltage tolerance stays near 1 pA.
@@ -18,6 +21,7 @@ electrical zcm_doublet, zcm_a, zcm_da, zcm_b, zcm_db;
 electrical gain_a, gain_da, gain_b, gain_db;
 electrical cm_state;
 electrical bias_state, signal_state;
+electrical alc_state;  // held differential input current of the ambient loop
 
 // INPUT IMPEDANCE, DIFFERENTIAL MODE, PER INPUT
 (* units="ohm", desc="differential-mode impedance of each input at low frequency" *)
@@ -121,6 +125,18 @@ parameter real ready_resistance_ohm = 1e3 from (0:inf);
 (* units="V", desc="width of the tanh threshold of the logic inputs" *)
 parameter real logic_width_v = 0.03 from (0:inf);
 
+// AMBIENT-LIGHT CANCELLATION
+(* units="s", desc="time constant of the ambient loop acquiring the differential input current while tracking" *)
+parameter real alc_tau_s = 2e-6 from (0:inf);
+(* units="A/s", desc="rate of change of the differential output current in hold, from the hold node's leakage" *)
+parameter real alc_droop_a_per_s = 0;
+(* units="A", desc="differential output current at trim code 0 in hold after tracking in the dark" *)
+parameter real alc_residual_a = 2.5e-08;
+(* units="s", desc="time constant of the hold node returning to the standing current while precharged or off" *)
+parameter real alc_precharge_s = 1e-6 from (0:inf);
+(* units="A", desc="supply current of the ambient loop while on, without the held current" *)
+parameter real alc_supply_current_a = 7.5e-6 from [0:inf);
+
 real supply, half, scale;
 real enable, clamped, released, bias, signal;
 real steer_p, steer_n, code;
@@ -130,6 +146,7 @@ real zdm_b2, zdm_b3, zdm_out;
 real zcm_in, zcm_b2, zcm_b3, zcm_out;
 real gain_b2, gain_b3, gain_out;
 real cm_out, output_dm, ready_target;
+real alc, tracking, precharging, held, alc_rate;
 
 analog function real high;
     input level, threshold, width;
@@ -145,6 +162,9 @@ analog begin
     // LOGIC INPUTS
     enable = high(V(en, vss), half, logic_width_v) * (1 - high(V(en_b, vss), half, logic_width_v));
     clamped = high(V(clamp, vss), half, logic_width_v) * (1 - high(V(clamp_b, vss), half, logic_width_v));
+    alc = high(V(alc_on, vss), half, logic_width_v) * (1 - high(V(alc_on_b, vss), half, logic_width_v));
+    precharging = high(V(pre, vss), half, logic_width_v) * (1 - high(V(pre_b, vss), half, logic_width_v));
+    tracking = high(V(trk, vss), half, logic_width_v) * (1 - high(V(trk_b, vss), half, logic_width_v));
 
     // BIAS AND SIGNAL STATES
     bias = V(bias_state);
@@ -177,6 +197,18 @@ analog begin
     current_n = port_gn * V(inn, port_n);
     current_dm = 0.5 * (current_p - current_n);
     current_cm = 0.5 * (current_p + current_n);
+
+    // AMBIENT LOOP
+    // The held current is sunk at inp and sourced from vdd into inn, so the port carries the rest. While
+    // tracking, the loop drives the port's differential current towards the input-referred share of the
+    // offset, which leaves alc_residual_a at the output. The hold is the track conductance turning off.
+    held = V(alc_state) / scale;
+    alc_rate = alc * (tracking * (current_dm + (offset_at_code_zero - alc_residual_a) / (2 * gain_dc)) / alc_tau_s
+                      - (1 - tracking) * (1 - precharging) * alc_droop_a_per_s / (2 * gain_dc))
+             - (1 - alc * (1 - precharging)) * held / alc_precharge_s;
+    I(alc_state) <+ ddt(V(alc_state)) - scale * alc_rate;
+    I(inp, vss) <+ alc * held;
+    I(vdd, inn) <+ alc * held;
 
     // CLAMPS
     I(inp, vss) <+ clamped * V(inp, vss) / clamp_resistance_ohm;
@@ -253,7 +285,7 @@ analog begin
     I(outn, vss) <+ 0.5 * output_dm + output_conductance_s * V(outn, vss);
 
     // SUPPLY
-    I(vdd, vss) <+ supply_current_pd_a + bias * (supply_current_a - supply_current_pd_a);
+    I(vdd, vss) <+ supply_current_pd_a + bias * (supply_current_a - supply_current_pd_a + alc * alc_supply_current_a);
 end
 
 endmodule

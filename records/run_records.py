@@ -127,10 +127,16 @@ ven en 0 {vdd}
 venb en_b 0 0
 vclamp clamp 0 0
 vclampb clamp_b 0 {vdd}
+valcon alc_on 0 0
+valconb alc_on_b 0 {vdd}
+vpre pre 0 0
+vpreb pre_b 0 {vdd}
+vtrk trk 0 0
+vtrkb trk_b 0 {vdd}
 {pins}
 rready ready 0 1meg
 nmodel vdd 0 inp inn outp outn en en_b clamp clamp_b sel4 sel3 sel2 sel1 sel0
-+ selb4 selb3 selb2 selb1 selb0 ready sial_front_fitted
++ selb4 selb3 selb2 selb1 selb0 ready alc_on alc_on_b pre pre_b trk trk_b sial_front_fitted
 .control
 set num_threads=1
 pre_osdi {osdi}

@@ -4,6 +4,7 @@
 .include ../benches/lib/next_stage.sp
 .include ../benches/lib/photodiode.sp
 .include ../benches/lib/pins_static.sp
+.include ../benches/lib/alc_off.sp
 .include ../benches/lib/pd_static.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0 pd_level=0
 
@@ -11,7 +12,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 iph inn inp dc 0
 
-xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track sial_front
 
 .control
 set num_threads=1

@@ -88,3 +88,64 @@ def test_annotated_log_passes():
 def test_unannotated_or_unreported_parasitics_fail(name):
     with pytest.raises(FlowError):
         run_flow.check_annotation((CASES / f"flow_timing_{name}.log").read_text())
+
+
+# KEPT CELLS
+GENERATED = """.subckt sial_ctrl vdd vss pd
+x1 nline_1 nline_0 vdd vss sg13g2_dlygate4sd3_1
+x2 nline_2 nline_1 vdd vss sg13g2_dlygate4sd3_1
+x3 ntracked alc_on ntrack alc_on vdd vss sg13g2_dlhrq_1
+x4 en pd vdd vss sg13g2_inv_1
+.ends sial_ctrl
+"""
+
+ROUTED = """module sial_ctrl (pd, en);
+ sg13g2_dlygate4sd3_1 \\gap[0].track_stage  (.A(\\line[0] ),
+    .X(\\line[1] ));
+ sg13g2_dlygate4sd3_1 \\gap[1].track_stage  (.A(\\line[1] ),
+    .X(\\line[2] ));
+ sg13g2_dlhrq_1 tracked_latch (.D(alc_on),
+    .GATE(track), .RESET_B(alc_on), .Q(tracked));
+ sg13g2_inv_1 _1_ (.A(pd), .Y(en));
+endmodule
+"""
+
+
+def netlists(tmp_path, routed=ROUTED, generated=GENERATED):
+    (tmp_path / "sial_ctrl.sp").write_text(generated)
+    (tmp_path / "6_final.v").write_text(routed)
+    return tmp_path / "sial_ctrl.sp", tmp_path / "6_final.v"
+
+
+def test_kept_cells_counted(tmp_path):
+    assert run_flow.kept_cells(*netlists(tmp_path)) == {"sg13g2_dlygate4sd3_1": 2, "sg13g2_dlhrq_1": 1}
+
+
+def test_removed_delay_cell_fails(tmp_path):
+    routed = ROUTED.replace(" sg13g2_dlygate4sd3_1 \\gap[1]", " sg13g2_buf_1 \\gap[1]")
+    with pytest.raises(FlowError, match="1 sg13g2_dlygate4sd3_1"):
+        run_flow.kept_cells(*netlists(tmp_path, routed=routed))
+
+
+def test_generated_netlist_without_kept_cells_fails(tmp_path):
+    generated = "\n".join(line for line in GENERATED.splitlines() if "dlhrq" not in line)
+    with pytest.raises(FlowError, match="no sg13g2_dlhrq_1"):
+        run_flow.kept_cells(*netlists(tmp_path, generated=generated))
+
+
+def test_missing_routed_netlist_fails(tmp_path):
+    generated, routed = netlists(tmp_path)
+    routed.unlink()
+    with pytest.raises(FlowError):
+        run_flow.kept_cells(generated, routed)
+
+
+def test_cells_of_a_wrong_kit_fail(tmp_path):
+    with pytest.raises(FlowError, match="no nokit_dlygate4sd3_1"):
+        run_flow.kept_cells(*netlists(tmp_path), masters=("nokit_dlygate4sd3_1",))
+
+
+def test_liberty_of_a_wrong_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_flow, "PLATFORM", "nokit")
+    with pytest.raises(FlowError, match="nokit"):
+        run_flow.time_corner("slow", tmp_path, tmp_path, {"FLOW_HOME": str(tmp_path)})

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ OFFSET = 25e-9
 PD_SUPPLY = 0.4e-6
 SAMPLE = 10e-9
 LOGIC_DELAY = 5e-9
+GAP = 20e-9
 
 
 # SYNTHETIC RESULTS
@@ -27,12 +29,40 @@ def ideal_pins(segment, ready_high):
     return pins
 
 
+class Phases:
+    """The ambient-loop outputs as intended: a phase rises GAP after its request and falls with it."""
+
+    def __init__(self, ready_gated=True, enable_gated=True, precharge=True):
+        self.ready_gated, self.enable_gated, self.precharge = ready_gated, enable_gated, precharge
+        self.tracked = False
+        self.history = []  # (time, precharge request, track request)
+
+    def requests(self, time, segment, ready_high):
+        on = not segment.pd and (segment.alc_en or not self.enable_gated)
+        track = on and segment.alc_track and (ready_high or not self.ready_gated)
+        self.tracked = on and (self.tracked or track)
+        precharge = self.precharge and on and not self.tracked
+        self.history.append((time, precharge, track))
+        return on, precharge, track
+
+    def held_for(self, time, index):
+        return all(entry[index] for entry in self.history if entry[0] >= time - GAP)
+
+    def pins(self, time, segment, ready_high):
+        on, precharge, track = self.requests(time, segment, ready_high)
+        pins = {"alc_on": int(on), "pre": int(precharge and self.held_for(time, 1)),
+                "trk": int(track and self.held_for(time, 2))}
+        pins.update({f"{pin}_b": 1 - level for pin, level in list(pins.items())})
+        return pins
+
+
 def synthetic(segments, ready_at=None, steered=lambda code: code, step=STEP, pd_supply=PD_SUPPLY,
-              release_delay=5e-9, pin_override=None):
+              release_delay=5e-9, pin_override=None, phases=None, output=None):
     """A table as the bench reads it: ideal pins, ready at ready_at, output from the steered code."""
     table = {name: [] for name in ("time", "supply", "output") + logic.SAVED}
     end = segments[-1].end
     count = int(round(end / SAMPLE))
+    phases = phases or Phases()
     for index in range(count + 1):
         time = index * SAMPLE
         late = max(time - LOGIC_DELAY, 0.0)
@@ -40,6 +70,7 @@ def synthetic(segments, ready_at=None, steered=lambda code: code, step=STEP, pd_
         ready_high = ready_at is not None and time >= ready_at and not segment.pd
         released = ready_at is not None and time >= ready_at + release_delay and not segment.pd
         pins = ideal_pins(segment, released)
+        pins.update(phases.pins(time, segment, ready_high))
         if pin_override:
             pins.update(pin_override(time, segment) or {})
         table["time"].append(time)
@@ -50,7 +81,10 @@ def synthetic(segments, ready_at=None, steered=lambda code: code, step=STEP, pd_
         table["inp"].append(0.0)
         table["inn"].append(0.0)
         table["supply"].append(pd_supply if segment.pd else 224e-6)
-        table["output"].append(0.0 if segment.pd else OFFSET + step * steered(segment.code))
+        if output is not None:
+            table["output"].append(output(time))
+        else:
+            table["output"].append(0.0 if segment.pd else OFFSET + step * steered(segment.code))
     return table
 
 
@@ -137,7 +171,7 @@ def test_swapped_selects_fail():
 def test_power_down_of_a_correct_design_passes():
     segments = logic.main_schedule()
     checks = logic.judge_power_down(synthetic(segments, ready_at=9e-6), segments, PD_SUPPLY)
-    assert len(checks) == 12 * 15
+    assert len(checks) == 12 * 21
     assert failed(checks) == []
 
 
@@ -250,3 +284,193 @@ def test_reset_counts_are_read():
 def test_bad_reset_output_is_refused(text, returncode):
     with pytest.raises(logic.BenchError):
         logic.read_reset(text, returncode)
+
+
+# AMBIENT-LOOP PHASES
+READY_AT = 5.2e-6  # pd falls at 5 us in the loop's schedule
+
+
+def segment_of(segments, role, index=0):
+    return [segment for segment in segments if segment.role == role][index]
+
+
+def test_phases_of_a_correct_design_pass():
+    segments = logic.alc_schedule()
+    checks = logic.judge_alc(synthetic(segments, ready_at=READY_AT), segments, "loop")
+    assert failed(checks) == []
+    wake = [check.name for check in checks if "at 5.00 us" in check.name]
+    assert "loop at 5.00 us (alc_en 1, alc_track 0, ready 0): pre high" in wake
+    assert "loop at 5.00 us (alc_en 1, alc_track 0, ready 0): trk low" in wake
+
+
+def test_phases_stay_off_with_the_loop_disabled():
+    segments = logic.main_schedule()
+    checks = logic.judge_alc(synthetic(segments, ready_at=9e-6), segments, "off")
+    assert failed(checks) == []
+    assert {check.name.rsplit(": ", 1)[1] for check in checks} == {
+        "alc_on low", "alc_on_b high", "pre low", "pre_b high", "trk low", "trk_b high"}
+
+
+def test_precharge_ends_at_the_first_tracking_phase_only():
+    segments = logic.alc_schedule()
+    phases = logic.alc_phases(synthetic(segments, ready_at=READY_AT), segments)
+    precharged = [(segment.role, ready) for _, _, segment, ready, levels in phases if levels["pre"]]
+    assert precharged == [("wake", False), ("wake", True), ("precharge", True), ("wake", False)]
+
+
+def test_tracking_before_ready_fails():
+    segments = logic.ready_schedule()
+    table = synthetic(segments, ready_at=11e-6, phases=Phases(ready_gated=False))
+    names = failed(logic.judge_alc(table, segments, "late"))
+    assert "late at 3.00 us (alc_en 1, alc_track 1, ready 0): trk low" in names
+    assert "late at 3.00 us (alc_en 1, alc_track 1, ready 0): pre high" in names
+
+
+def test_tracking_with_the_loop_disabled_fails():
+    segments = logic.alc_schedule()
+    off = segment_of(segments, "off")
+
+    def track(time, segment):
+        if segment is off:
+            return {"trk": 1, "trk_b": 0}
+
+    names = failed(logic.judge_alc(synthetic(segments, ready_at=READY_AT, pin_override=track), segments, "loop"))
+    assert names == [f"loop at {off.start * 1e6:.2f} us (alc_en 0, alc_track 1, ready 1): {pin}"
+                     for pin in ("trk low", "trk_b high")]
+
+
+def test_missing_precharge_fails():
+    segments = logic.alc_schedule()
+    table = synthetic(segments, ready_at=READY_AT, phases=Phases(precharge=False))
+    names = failed(logic.judge_alc(table, segments, "loop"))
+    precharge = segment_of(segments, "precharge").start
+    assert "loop at 5.00 us (alc_en 1, alc_track 0, ready 0): pre high" in names
+    assert f"loop at {precharge * 1e6:.2f} us (alc_en 1, alc_track 0, ready 1): pre high" in names
+
+
+def test_phase_left_on_in_power_down_fails():
+    segments = logic.alc_schedule()
+
+    def glitch(time, segment):
+        if 3.6e-6 <= time < 3.7e-6:
+            return {"trk": 1}
+
+    names = failed(logic.judge_power_down(synthetic(segments, ready_at=READY_AT, pin_override=glitch), segments,
+                                          PD_SUPPLY))
+    assert names == ["power-down at 3.5 us, trim pins 10000: trk low"]
+
+
+# BREAK-BEFORE-MAKE GAPS
+def edge_table(edges, end=300e-9, step=0.1e-9, ramp=0.2e-9):
+    """pre, pre_b, trk and trk_b from their starting level and edge times."""
+    count = int(round(end / step))
+    time = [index * step for index in range(count + 1)]
+    table = {"time": time}
+    for pin, (level, moments) in edges.items():
+        values = []
+        for moment in time:
+            now = level
+            for edge in moments:
+                if moment >= edge + ramp:
+                    now = 1 - now
+                elif moment > edge:
+                    now = now + (1 - 2 * now) * (moment - edge) / ramp
+                    break
+            values.append(now * VDD)
+        table[pin] = values
+    return table
+
+
+def transitions(pre_fall, trk_rise, trk_fall, pre_rise, pre_b_lag=0.0):
+    return edge_table({"pre": (1, [pre_fall, pre_rise]), "pre_b": (0, [pre_fall + pre_b_lag, pre_rise]),
+                       "trk": (0, [trk_rise, trk_fall]), "trk_b": (1, [trk_rise, trk_fall])})
+
+
+def test_gaps_are_measured_both_ways():
+    make, brk = logic.gaps(transitions(50e-9, 54e-9, 150e-9, 155e-9))
+    assert make == [pytest.approx(4e-9, abs=0.05e-9)]
+    assert brk == [pytest.approx(5e-9, abs=0.05e-9)]
+    assert failed(logic.judge_gaps(transitions(50e-9, 54e-9, 150e-9, 155e-9), "bench", 3e-9)) == []
+
+
+@pytest.mark.parametrize("edges, name", [
+    ((50e-9, 52e-9, 150e-9, 155e-9), "bench: gap pre to trk"),
+    ((50e-9, 54e-9, 150e-9, 152e-9), "bench: gap trk to pre"),
+])
+def test_short_gap_fails(edges, name):
+    assert failed(logic.judge_gaps(transitions(*edges), "bench", 3e-9)) == [name]
+
+
+def test_overlap_fails():
+    names = failed(logic.judge_gaps(transitions(54e-9, 50e-9, 150e-9, 155e-9), "bench", 3e-9))
+    assert names == ["bench: pre and trk never high together", "bench: gap pre to trk"]
+
+
+def test_late_complement_shortens_the_gap():
+    make, _ = logic.gaps(transitions(50e-9, 54e-9, 150e-9, 155e-9, pre_b_lag=3e-9))
+    assert make == [pytest.approx(1e-9, abs=0.05e-9)]
+
+
+# AMBIENT LOOP THROUGH THE MODEL
+PARAMETERS = {"gain_dc": 1.0, "alc_tau_s": 2e-6, "alc_droop_a_per_s": 0.0, "alc_residual_a": 20e-9,
+              logic.STEP_PARAMETER: STEP}
+
+
+def loop_output(segments, tau=2e-6, acquire=True):
+    track = segment_of(segments, "track")
+    hold = segment_of(segments, "hold")
+    off = segment_of(segments, "off")
+    start = track.start + LOGIC_DELAY + GAP + SAMPLE
+    lit = OFFSET + 2 * logic.AMBIENT
+    residual = PARAMETERS["alc_residual_a"]
+
+    def output(time):
+        if time < logic.AMBIENT_AT:
+            return OFFSET
+        if time < start:
+            return lit
+        if time < hold.end:
+            elapsed = min(time, track.end) - start
+            return residual + (lit - residual) * math.exp(-elapsed / tau) if acquire else lit
+        return lit if off.start + 1e-6 <= time < off.end else residual
+    return output
+
+
+def test_ambient_loop_passes():
+    segments = logic.alc_schedule()
+    table = synthetic(segments, ready_at=READY_AT, output=loop_output(segments))
+    checks, tau = logic.judge_ambient(table, segments, PARAMETERS)
+    assert failed(checks) == []
+    assert tau == pytest.approx(2e-6, rel=0.01)
+
+
+def test_slow_acquisition_fails():
+    segments = logic.alc_schedule()
+    table = synthetic(segments, ready_at=READY_AT, output=loop_output(segments, tau=4e-6))
+    names = failed(logic.judge_ambient(table, segments, PARAMETERS)[0])
+    assert "ambient: acquisition time constant" in names
+
+
+def test_loop_that_never_acquires_fails():
+    segments = logic.alc_schedule()
+    table = synthetic(segments, ready_at=READY_AT, output=loop_output(segments, acquire=False))
+    names = failed(logic.judge_ambient(table, segments, PARAMETERS)[0])
+    assert "ambient: acquired to the residual" in names
+    assert "ambient: first-order acquisition" in names
+
+
+# GATE-LEVEL RUN
+def test_gate_level_run_without_header_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(logic.BenchError, match="SIGNOFF_HEADER"):
+        logic.gate_gaps(tmp_path)
+
+
+def test_gate_level_run_with_a_wrong_kit_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(logic, "KIT_CELLS", tmp_path / "nokit" / "sg13g2_stdcell.spice")
+    with pytest.raises(logic.BenchError, match="nokit"):
+        logic.gate_gaps(tmp_path)
+    assert not (tmp_path / "logic_gaps.sp").exists()

@@ -284,3 +284,52 @@ def test_doublet_fit_keeps_a_good_doublet():
 def test_doublet_fit_passes_other_failures_on():
     with pytest.raises(fit.FitError, match="not finite|no DC|finite"):
         fit.fit_sections_with_doublet(FREQUENCY, np.full(FREQUENCY.shape, np.nan, complex))
+
+
+# AMBIENT-LOOP ACQUISITION
+def acquisition(tau=2e-6, start=10e-6, final=25e-9, span=16e-6, points=400):
+    # uneven steps, as a transient gives them
+    elapsed = span * np.linspace(0, 1, points) ** 1.5
+    return elapsed + 9e-6, final + (start - final) * np.exp(-elapsed / tau)
+
+
+@pytest.mark.parametrize("start, final", [(10e-6, 25e-9), (-3e-6, 1e-6)], ids=["falling", "rising"])
+def test_acquisition_time_constant(start, final):
+    time, current = acquisition(start=start, final=final)
+    assert fit.acquisition_time_constant(time, current) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_acquisition_time_constant_with_noise():
+    time, current = acquisition(tau=1e-6)
+    current = current + np.random.default_rng(7).normal(0, 2e-9, current.shape)
+    assert fit.acquisition_time_constant(time, current) == pytest.approx(1e-6, rel=0.01)
+
+
+def test_growing_current_fails():
+    time, _ = acquisition()
+    elapsed = time - time[0]
+    with pytest.raises(fit.FitError):
+        fit.acquisition_time_constant(time, 25e-9 + 1e-9 * np.exp(elapsed / 2e-6))
+
+
+def test_acquisition_longer_than_the_record_fails():
+    time, current = acquisition(tau=8e-6)
+    with pytest.raises(fit.FitError, match="three time constants|no time constant"):
+        fit.acquisition_time_constant(time, current)
+
+
+@pytest.mark.parametrize("case", ["nan", "lengths", "few", "backwards", "flat"])
+def test_garbled_acquisition_fails(case):
+    time, current = acquisition()
+    if case == "nan":
+        current[100] = np.nan
+    elif case == "lengths":
+        current = current[:-1]
+    elif case == "few":
+        time, current = time[:10], current[:10]
+    elif case == "backwards":
+        time[200], time[201] = time[201], time[200]
+    else:
+        current = np.full_like(current, 25e-9)
+    with pytest.raises(fit.FitError):
+        fit.acquisition_time_constant(time, current)

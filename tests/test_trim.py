@@ -48,6 +48,15 @@ def test_step_matches_the_bench(supply_ua, step_na):
     assert sial_trim.pick_code(0.0, supply_ua).step_na == pytest.approx(step_na, rel=0.015)
 
 
+def test_hold_mode_has_its_own_nominal_supply():
+    # in hold the die draws the ambient block's current too, which is no bias change
+    hold = sial_trim.NOMINAL_SUPPLY_HOLD_UA
+    assert sial_trim.pick_code(0.0, hold, hold).step_na == pytest.approx(50.0)
+    assert sial_trim.pick_code(-180.0, hold, hold).code == 4
+    assert sial_trim.pick_code(0.0, hold).step_na == pytest.approx(50.0 * hold / NOMINAL)
+    assert hold > NOMINAL
+
+
 def test_step_does_not_fall_with_bias():
     steps = [sial_trim.pick_code(0.0, ratio * NOMINAL).step_na for ratio in (0.6, 0.9, 1.0, 1.3, 1.9)]
     assert steps == sorted(steps)

@@ -13,6 +13,10 @@ CODE_MAX = 15
 # supply current of an untrimmed die at tt, 1.2 V, 27 C, dark (trim bench at tt, no mismatch)
 NOMINAL_SUPPLY_UA = 238.2
 
+# the same die with alc_en high, holding 0.1 uA of ambient after an ambient phase (alc_residual bench at tt,
+# no mismatch)
+NOMINAL_SUPPLY_HOLD_UA = 249.8
+
 # outside this band the bias has not started or the die is broken, and no code is trusted
 SCALE_MIN = 0.5
 SCALE_MAX = 2.0

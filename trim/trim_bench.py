@@ -18,11 +18,10 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted du
 # a second op in one circuit can land in a dead state, so every operating point comes from powering up
 POWER_UP = "optran 1 0 0 {step}n 8u 4u"
 
-# Some mismatch samples stop the 10 ns power-up on 'timestep too small' while a plain supply-ramp
-# transient and a finer power-up of the same sample run through (ff devices with bcs passives at 5 ns,
-# and sample 23 at tt of the wider core only at 2 ns). A finer step is tried only after such a failure,
-# and the step used is printed.
-POWER_UP_STEPS_NS = (10, 5, 2)
+# Since the ambient-loop phases joined the control logic, the 10 ns power-up of the macro stops on
+# 'timestep too small', so every power-up starts at 5 ns. Sample 23 at tt of the wider core ran only at
+# 2 ns. The finer step is tried only after such a failure, and the step used is printed.
+POWER_UP_STEPS_NS = (5, 2)
 
 
 class Session:

@@ -1,0 +1,97 @@
+* SIAL-Front ambient loop: power-down current with alc_en high, acquisition from a wake-up and from a hold
+.include ../cells/sial_front.sp
+.include lib/pin_driver.sp
+.include lib/next_stage.sp
+.include lib/photodiode.sp
+.include lib/pins_static.sp
+.param b4=0 b3=0 b2=0 b1=0 b0=0
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+
+* PINS
+* pd falls at 5 us with alc_en high throughout. The first ambient phase starts from the precharged hold
+* node with 0.1 uA, the second from the hold of the first after the ambient has stepped to 10 uA.
+vpd spd 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+xdrivepd spd pd vdd 0 pin_driver
+valcen salcen 0 {vdd}
+xdrivealcen salcen alc_en vdd 0 pin_driver
+vtrack strack 0 pwl(0 0 8u 0 8.01u {vdd} 20u {vdd} 20.01u 0 25u 0 25.01u {vdd} 37u {vdd} 37.01u 0)
+xdrivetrack strack alc_track vdd 0 pin_driver
+iph inn inp pwl(0 0 0.1u 0 0.11u 0.1u 22u 0.1u 22.01u 10u)
+
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track sial_front
+
+.control
+set num_threads=1
+
+* benches/deck_retry.py puts a solver setting here, after a stop on the time step
+* SOLVER SETTING
+
+save i(vlp) i(vln) i(vsup) v(xdut.xalc.hold)
++ @n.xdut.xalc.xmem.nsg13_lv_pmos[ids] @n.xdut.xalc.xsink.nsg13_lv_nmos[ids]
++ @n.xdut.xalc.xfixn.nsg13_lv_nmos[ids] @n.xdut.xalc.xfixp.nsg13_lv_pmos[ids]
+tran 2n 40u 0 5n
+
+* POWER-DOWN CURRENT
+meas tran idd_pd avg i(vsup) from=3u to=5u
+let ipd = -idd_pd * 1e6
+echo "ipd_ua = $&ipd"
+
+* ACQUISITION
+* The settling time is the last moment inside the phase at which the output is farther from its final
+* value than 1 % of the ambient's output (2 Ia) or 20 nA, whichever is larger. An output that never
+* settles gets the whole phase, so a loop that does not acquire cannot pass.
+let iout = i(vlp) - i(vln)
+
+meas tran final_wake avg iout from=19u to=20u
+let tolerance_wake = 20n
+if 0.02 * 0.1u gt tolerance_wake
+  let tolerance_wake = 0.02 * 0.1u
+end
+let outside_wake = (abs(iout - final_wake) gt tolerance_wake) * (time - 8u)
+meas tran late_wake max outside_wake from=8u to=20u
+let acquire_wake = late_wake * 1e6
+echo "acquire_wake_us = $&acquire_wake"
+echo "acquire_us = $&acquire_wake"
+
+meas tran final_hold avg iout from=36u to=37u
+let tolerance_hold = 20n
+if 0.02 * 10u gt tolerance_hold
+  let tolerance_hold = 0.02 * 10u
+end
+let outside_hold = (abs(iout - final_hold) gt tolerance_hold) * (time - 25u)
+meas tran late_hold max outside_hold from=25u to=37u
+let acquire_hold = late_hold * 1e6
+echo "acquire_hold_us = $&acquire_hold"
+echo "acquire_us = $&acquire_hold"
+
+* STEP OF THE SECOND PHASE
+* The output starts near 2 x 9.9 uA and falls to its residual; how far it passes that residual shows
+* the outer loop's damping.
+meas tran start_hold avg iout from=24u to=25u
+meas tran least_hold min iout from=25u to=37u
+let overshoot = 100 * (final_hold - least_hold) / (start_hold - final_hold)
+echo "acquire_overshoot_pct = $&overshoot"
+
+* IN HOLD WITH 10 UA
+meas tran held_output avg iout from=38u to=40u
+let held_na = held_output * 1e9
+echo "held_output_na = $&held_na"
+meas tran hold_v avg v(xdut.xalc.hold) from=38u to=40u
+echo "hold_v = $&hold_v"
+meas tran memory_current avg @n.xdut.xalc.xmem.nsg13_lv_pmos[ids] from=38u to=40u
+meas tran sink_current avg @n.xdut.xalc.xsink.nsg13_lv_nmos[ids] from=38u to=40u
+meas tran fixed_sink avg @n.xdut.xalc.xfixn.nsg13_lv_nmos[ids] from=38u to=40u
+meas tran fixed_source avg @n.xdut.xalc.xfixp.nsg13_lv_pmos[ids] from=38u to=40u
+* Current that the block puts into each input in common: the source at inn and the fixed source at inp
+* against the mirrored sink at inp and the fixed sink at inn, halved.
+let common_mode = (abs(memory_current) + abs(fixed_source) - abs(sink_current) - abs(fixed_sink)) / 2
+let common_mode_ua = common_mode * 1e6
+let common_mode_size = abs(common_mode_ua)
+echo "alc_cm_signed_ua = $&common_mode_ua"
+echo "alc_cm_ua = $&common_mode_size"
+let memory_ua = abs(memory_current) * 1e6
+echo "memory_ua = $&memory_ua"
+.endc
+.end

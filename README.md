@@ -6,26 +6,28 @@ unity gain, to a next stage whose two inputs sit at 0.6 V. It is built on the do
 buffer: an auxiliary amplifier drives the gate of each common-gate input device, and a shunt-shunt loop through a
 folded level shifter drains the signal current into a PMOS common-source device, whose copies feed cross-coupled
 output mirrors. No compensation capacitor is used. The macro has a self-biased reference with start-up and a ready
-flag, a signed 5-bit trim DAC, and a power-down pin.
+flag, a signed 5-bit trim DAC at the outputs, a power-down pin, and an ambient-light cancellation loop that takes
+the ambient photocurrent during an ambient phase and holds it while the LED is on.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
-   trim4..trim0  pd                                  ready
-        |        |     +-----------+  en, en_b, clamp  |
-        +--------+---->| sial_ctrl |-------------------+------------------------+
-                       +-----+-----+  sel, selb        |                        |
-                             |                   +-----+-----+  vbn vbp vcg ref |
-                             |                   | sial_bias |------------------+
-                             v                   +-----------+                  |
-   inp o---+-------+---> sial_dac (trim current into inp / inn) <-- vbp         |
-           |       |                                                            |
-         10 pF     +---> sial_aux (inp, ref, inn -> gp, gn) <-- ref, vbp -------+
-   (photo- |       |                 | gp, gn                                   |
-   diode)  |       +---> sial_core: M1, IB1, folded M2, sinks, clamps <---------+
-           |       |                 | sp, sn (M3 gates, about 4 pF each)
-   inn o---+-------+---> sial_mirror: M3 (drains on inp, inn), M4, M5,
-                         cross-coupled NMOS mirrors ---------------> outp, outn (0.6 V, 1 pF)
+   trim4..trim0  pd  alc_en alc_track                ready
+        |        |     |      |   +-----------+  en, clamp, sel  |
+        +--------+-----+------+-->| sial_ctrl |------------------+----------------------+
+                                  +-----+-----+  alc_on, pre, trk|                      |
+                                        |                  +-----+-----+  vbn vbp vcg ref |
+                                        |                  | sial_bias |------------------+
+                                        |                  +-----------+                  |
+   inp o---+-------+---> sial_aux (inp, ref, inn -> gp, gn) <-- ref, vbp -----------------+
+           |       |                 | gp, gn                                             |
+         10 pF     +---> sial_core: M1, IB1, folded M2, sinks, clamps <-------------------+
+   (photo- |       |                 | sp, sn (M3 gates, about 4 pF each)                 |
+   diode)  |       +---> sial_mirror: M3 (drains on inp, inn), M4, M5,                    |
+           |       |     cross-coupled NMOS mirrors --------+------> outp, outn (0.6 V, 1 pF)
+           |       |                 | sp, sn               |                             |
+   inn o---+-------+---> sial_alc: held source at inn,      sial_dac (trim) <-- vbp -------+
+                         mirrored sink at inp, sense of sp - sn, 5 pF hold <-- vbn, vbp ---+
 ```
 
 ## Results
@@ -90,10 +92,14 @@ doc/design_review.rst keeps the review cases behind them.
 | outp, outn | output | current into the next stage, which holds them at 0.6 V |
 | pd | input | power-down, active high, CMOS levels |
 | trim4..trim0 | input | signed two's-complement trim code c from -16 to 15 |
+| alc_en | input | ambient-light cancellation on, active high; low leaves the buffer as without it |
+| alc_track | input | high during the ambient phase (the loop acquires), low to hold |
 
 Currents are positive into inp and inn and positive out of outp and outn into the load. A photocurrent I that
-enters inp and leaves inn gives I(outp) - I(outn) = 2I. The trim DAC adds (50 c + 25) nA to I(inp) - I(inn) at
-the nominal bias, and its step follows the die's bias current.
+enters inp and leaves inn gives I(outp) - I(outn) = 2I. The trim DAC adds (50 c + 25) nA to I(outp) - I(outn)
+at the nominal bias, which is the same as adding it to I(inp) - I(inn), and its step follows the die's bias
+current. It acts at the outputs so that the ambient loop, which cancels every differential current at the
+inputs, leaves the trim alone.
 
 ## Blocks
 
@@ -103,7 +109,8 @@ the nominal bias, and its step follows the die's bias current.
 | sial_mirror | cells/sial_mirror.sp | M3 shunt devices, M4 and M5 copies, NMOS output mirrors with diode resistors; drawn |
 | sial_aux | cells/sial_aux.sp | three-input auxiliary amplifier, composite-cascode split load, resistive CMFB |
 | sial_bias | cells/sial_bias.sp | Vgs/R reference with start-up, bias lines with precharge, ready latch |
-| sial_dac | cells/sial_dac.sp | steering trim DAC, a ladder of vbp units on vbp, 25 to 400 nA binary weights |
+| sial_dac | cells/sial_dac.sp | steering trim DAC into outp and outn, a ladder of vbp units on vbp, 25 to 400 nA binary weights |
+| sial_alc | cells/sial_alc.sp | ambient-light cancellation: held PMOS source at inn with its mirrored sink at inp, Miller-integrator sense of sp - sn, 5 pF hold capacitor, T sampling switch, precharge |
 | sial_ctrl | cells/sial_ctrl.sv, cells/sial_ctrl.sp | control logic; the SPICE netlist is generated from the RTL by scripts/ctrl_netlist.py |
 | sial_front | cells/sial_front.sp | top level, wiring only |
 
@@ -111,7 +118,8 @@ Every cell is hand-written SPICE except cells/sial_ctrl.sp, which is generated. 
 stands on the same rhigh unit at its own current (0.1 V at tt), which divides the input sinks' threshold
 mismatch by about four. The trim procedure is
 trim/sial_trim.py. It picks the code from one offset measurement at code 0, scaling the 50 nA step by the die's
-supply current against nominal, and clips at -16 and 15.
+supply current against nominal, and clips at -16 and 15. A chip that uses the ambient loop is trimmed in hold,
+with the nominal supply of that mode (the alc_residual bench does so).
 
 ## Layout
 
@@ -140,7 +148,11 @@ measures LU.b and the wide-line spacing rules of the specification on the GDS (`
 model/sial_front.va is a Verilog-A model of the macro for OpenVAF, in continuous time only. It has the input
 impedance of each input in differential and common mode, the differential current gain with its poles and
 zeros, the common-mode path, the offset against the trim code with a step that follows the bias, the supply
-current, power-down and wake-up, and the ready and clamp pins. Its defaults are the tt values.
+current, power-down and wake-up, and the ready and clamp pins. Its defaults are the tt values. The ambient
+loop is a held current state: it settles first-order on the differential input current while trk is high
+(alc_tau_s), keeps its value with a droop slope in hold, and leaves alc_residual_a at the output. The hold is a
+smooth conductance driven by trk, because OpenVAF takes continuous time only. These ALC parameters are still
+the plan's values, not fitted to the transistors.
 
 The model bench (model/model_bench.py, a command bench of signoff/sial_front.toml) takes the parameters at each
 corner from transistor runs of the whole macro with a stiff current drive and no photodiode, then simulates
@@ -150,10 +162,17 @@ time and power-down current beside the transistors'. model/fit.py does the fitti
 
 ## Control logic
 
-cells/sial_ctrl.sv is combinational. The logic bench (benches/logic.py) runs the RTL in ngspice through
+cells/sial_ctrl.sv is combinational except for one latch. alc_on is not pd and alc_en. The precharge phase pre
+runs from alc_on rising until the first ambient phase after ready, which a kit latch (sg13g2_dlhrq_1) records,
+and the track phase trk is alc_on, ready and alc_track. Each phase rises only after its request has passed a
+line of three kit delay cells and falls with the request, so pre and trk never overlap and keep about 1 ns
+apart at tt (1.23 and 2.61 ns at gate level in the logic bench). flow/dont_touch.tcl keeps the flow from
+removing the delay cells and the latch. The logic bench (benches/logic.py) runs the RTL in ngspice through
 d_cosim with Icarus around the model. It checks all 32 trim codes against the model's step and sign, the
 forced levels in power-down for several trim patterns, and that the clamps release only after ready, also
-with ready late and never rising. It also runs the Icarus reset test (benches/ctrl_reset_tb.sv), which holds
+with ready late and never rising. For the ambient loop it checks the six phase outputs against the intended
+logic, the gaps at both transitions at gate level, the precharge during wake-up and every phase's level in
+power-down. It also runs the Icarus reset test (benches/ctrl_reset_tb.sv), which holds
 pd high with every other input unknown or floating and counts unknown outputs. flow/run_flow.py takes the
 block through the kit's stock OpenROAD flow against a 20 ns virtual clock, times the routed block at the slow
 and fast corners with a 5 % derate, and counts the violations after detailed routing.
@@ -168,6 +187,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, and each 
 | no_startup.patch | the reference's kick follower left out | startup (sial_front), at slow_cold, where the reference never starts without it |
 | dac_msb_short.patch | the trim DAC's MSB leg tapped from the bit-3 node of its ladder | offset (sial_front) |
 | msb_uninverted.patch | the MSB of the trim code left uninverted in sial_ctrl | logic_bench (sial_front) |
+| alc_sink_half.patch | the mirrored sink at inp drawn with four of its eight units | alc_common_mode (sial_front) |
 | dummies_on_signal_nets.patch | the drawn end dummies keep the signal nets of the device beside them | LVS (sial_mirror) |
 | sparse_ties.patch | substrate and well ties every 250 um along a row | LU.b of rules/own_rules.py (sial_mirror) |
 
