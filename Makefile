@@ -58,6 +58,7 @@ sim:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/sial_front_range.toml
 
 # OUTSIDE CI
 crossings:

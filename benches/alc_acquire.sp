@@ -31,7 +31,7 @@ set num_threads=1
 save i(vlp) i(vln) i(vsup) v(xdut.xalc.hold)
 + @n.xdut.xalc.xmem.nsg13_lv_pmos[ids] @n.xdut.xalc.xsink.nsg13_lv_nmos[ids]
 + @n.xdut.xalc.xfixn.nsg13_lv_nmos[ids] @n.xdut.xalc.xfixp.nsg13_lv_pmos[ids]
-tran 2n 40u 0 5n
+tran 5n 40u 0 10n
 
 * POWER-DOWN CURRENT
 meas tran idd_pd avg i(vsup) from=3u to=5u

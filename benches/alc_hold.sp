@@ -30,7 +30,7 @@ set num_threads=1
 * SOLVER SETTING
 
 save i(vlp) i(vln) i(vsup) v(vsup)
-tran 2n 175u 0 5n
+tran 5n 175u 0 20n
 let iout = i(vlp) - i(vln)
 let supply_power = -i(vsup) * v(vsup)
 

@@ -9,7 +9,10 @@ from pathlib import Path
 # With the ambient loop on, ngspice's sparse solver stops on 'timestep too small' at outp at some pin
 # edges, at a different edge for each solver setting (design failures notes, "Solver stops at the
 # ambient-loop phase edges"). A setting is tried only after the one before it stopped that way.
-SETTINGS = ("", "option klu", "option pivrel=1e-5", "option vntol=1e-4", "option pivrel=1e-6")
+SETTINGS = ("", "option klu", "option pivrel=1e-5", "option vntol=1e-4", "option pivrel=1e-6",
+            "option klu vntol=1e-4", "option pivrel=1e-5 vntol=1e-4", "option abstol=1e-11")
+# the defaults that each setting starts from, where the settings build up in one session
+DEFAULTS = "option sparse pivrel=1e-3 vntol=1e-6 abstol=1e-12"
 MARK = "* SOLVER SETTING"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -94,7 +94,8 @@ save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[i
 tran 10n 15u 0 10n
 let reference = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids])
 let pd_share = v(pd) / v(vdd)
-meas tran edge when pd_share = 0.5 fall=1
+* The edge is taken after the 100 ns supply ramp, during which pd lags vdd and pd_share passes 0.5 too.
+meas tran edge when pd_share = 0.5 fall=1 td=1u
 meas tran final_edge avg reference from=13u to=15u
 let error = abs(reference - final_edge) / final_edge
 meas tran settled_edge when error = 0.02 cross=last

@@ -79,7 +79,7 @@ xrdrive1 drive3 driveres1 vss rhigh w=2u l=29u ; degeneration unit
 xrdrive2 driveres1 driveres2 vss rhigh w=2u l=29u ; degeneration unit
 xrdrive3 driveres2 driveoff vss rhigh w=2u l=29u ; degeneration unit
 xdriveoff driveoff alc_on vss vss sg13_lv_nmos w=1u l=0.13u ; switch
-xzero trip holdtop vss rhigh w=1u l=28u ; about 1 / gm of the stage
+xzero trip holdtop vss rhigh w=1u l=60u ; about 85 kOhm, the zero that keeps 70 degrees at fast_hot with 10 uA
 xchold holdtop hold cap_cmim w=58u l=58u ; 5 pF
 xcwhold hold vss cparasitic c=20f
 xcwtrip trip vss cparasitic c=20f

@@ -381,6 +381,38 @@ transistors at tt, from ``make records`` (records/run_records.py, results in rec
    code = -6
    predicted_na = 16.8
 
+Ambient-light cancellation
+--------------------------
+
+In a PPG cycle the host's timing engine holds alc_en high, raises alc_track for an ambient phase with the LED
+off, and lowers it to hold while the LED is on. While tracking, a sense stage on sp - sn drives a Miller
+integrator whose output is the gate of a PMOS source at inn. A 1:8 replica on the same gate feeds an NMOS
+mirror that sinks the same current at inp, so one held gate takes the ambient photocurrent off the shunt
+devices M3 until sp and sn return to their dark values. In hold the gate keeps its voltage on a 5 pF cap_cmim,
+the ambient stays cancelled, and only the LED's light reaches the outputs. The ambient may be 0 to 10 uA, with
+up to 10 uA of LED on top.
+
+- The memory device carries a standing current of about 2.4 uA at tt, balanced by a fixed sink at inn and a
+  fixed source at inp, so the loop keeps its gain at the smallest ambient.
+- When alc_on rises (pd falling with alc_en high, or alc_en rising while enabled), sial_ctrl precharges the
+  hold node to the memory gate's level at the standing current until the first ambient phase after ready. An
+  ambient phase before ready has no effect.
+- The sampling switch is a T whose middle node sits in hold on a replica of the integrator's input level, so
+  the switch next to that node holds millivolts.
+- With alc_en low or pd high the block carries no current and the buffer works as without it. A hold lasts
+  only while pd stays low.
+- The trim DAC acts at the outputs, after the sensed point, so a chip that uses the loop is trimmed in hold.
+
+The loop, broken at the memory gate, crosses at 158 kHz dark and 256 kHz with 10 uA at tt with 77.7 and 73.3
+degrees of margin (alc_ac bench). The ambient phase settles to 1 % of the ambient's output, or 20 nA, within
+the times below, and a 100 us hold with 10 uA held moves the output by the droop below.
+
+.. BEGIN GENERATED AMBIENT TABLE
+.. END GENERATED AMBIENT TABLE
+
+The rows above are the project's own aims for the ambient loop, not limits of the specification. Where a row
+reads above its aim, signoff/pending lists it with the reason.
+
 Behavioural model
 -----------------
 

@@ -7,16 +7,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import sial_trim  # noqa: E402
-from deck_retry import SETTINGS  # noqa: E402
+from deck_retry import DEFAULTS, SETTINGS  # noqa: E402
 from trim_bench import Session  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "alc_residual.sp"
 
-# the first hold ends at 24 us, so the code-0 run stops there
-FIRST_HOLD_END = "24u"
-CYCLE_END = "58u"
-HOLDS = {"0.1": ("22u", "24u"), "1": ("39u", "41u"), "10": ("56u", "58u")}
+# the first hold ends at 15 us, so the code-0 run stops there
+FIRST_HOLD_END = "15u"
+CYCLE_END = "39u"
+HOLDS = {"0.1": ("13.5u", "15u"), "1": ("25.5u", "27u"), "10": ("37.5u", "39u")}
 
 
 def hold_output(session, start, end):
@@ -25,15 +25,18 @@ def hold_output(session, start, end):
 
 
 def run_cycle(session, end):
-    """The cycle up to end; after a stop on the time step, again with the next solver setting. The settings
-    add up within the session, which keeps the mismatch sample."""
-    for index, setting in enumerate(SETTINGS):
+    """The cycle up to end; after a stop on the time step, again with the next solver setting, first with
+    20 ns steps and then with 5 ns. Each attempt starts from the defaults, in the session that keeps the
+    mismatch sample. Returns the attempt that ran."""
+    attempts = [(setting, step) for step in ("20n", "5n") for setting in SETTINGS]
+    for index, (setting, step) in enumerate(attempts):
+        session.run(DEFAULTS)
         if setting:
             session.run(setting)
         try:
-            session.run(f"tran 2n {end} 0 5n")
+            session.run(f"tran 5n {end} 0 {step}")
         except RuntimeError as error:
-            if "timestep too small" not in str(error).lower() or index == len(SETTINGS) - 1:
+            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
                 raise
             session.run("reset")
             continue

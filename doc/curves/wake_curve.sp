@@ -4,6 +4,7 @@
 .include ../../benches/lib/next_stage.sp
 .include ../../benches/lib/photodiode.sp
 .include ../../benches/lib/pins_static.sp
+.include ../../benches/lib/alc_off.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
 vsup vsup 0 {vdd}
@@ -14,7 +15,7 @@ vpd spd 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 xdrivepd spd pd vdd 0 pin_driver
 iph inn inp pwl(0 0 0.2u 10u)
 
-xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 sial_front
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track sial_front
 
 .control
 set num_threads=1

@@ -204,7 +204,15 @@ make func     # the main job: the whole macro's func bench at tt (signoff sim si
 make test     # the tests of the trim procedure, the model fit, the logic and flow readers, the own rules, and the check that sial_ctrl.sp matches its RTL
 ```
 
-`make signoff` runs `signoff run signoff/sial_front.toml`, every bench at every corner with the mismatch samples.
+`make signoff` runs `signoff run` on signoff/sial_front.toml, every bench at the three corners of the
+specification with the mismatch samples, and on signoff/sial_front_range.toml, the same benches at the two
+combinations of the operating range kept as corners of the project's own. The second configuration carries
+the project's copies of the specification's rows that hold at every corner, with the same limits, and not the
+locked file, so the locked corners and mismatch rows do not run twice. The ambient loop's benches (alc_acquire,
+alc_hold, alc_ac, alc_noise, ppg_cycle and the alc_residual command bench) run in both; their rows are in
+signoff/sial_front.alc.toml and, where a row holds at one corner only, in signoff/sial_front.toml. The
+transients among them run through benches/deck_retry.py, which runs a deck again with another solver setting
+after a stop on the time step and prints the setting used.
 `make layout` and `make rules` draw the cores and measure the own rules. Outside CI, `make crossings` runs the
 zin, gain, loops, startup and func benches at the 48 combinations of the operating range (every process,
 passives corner and temperature end at 1.08 V, and ff, sf and fs at 1.32 V) into doc/crossings_table.rst,
