@@ -6,7 +6,9 @@
 .include lib/pins_static.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
-vsup vsup 0 {vdd}
+* The supply starts at vdd, or ramps up in power-down with supply_start=0, which the solver retries use.
+.param supply_start=1
+vsup vsup 0 pwl(0 {supply_start*vdd} 0.5u {vdd})
 rsup vsup vdd 0.5
 
 * PINS

@@ -7,10 +7,14 @@ import sys
 from pathlib import Path
 
 # With the ambient loop on, ngspice's sparse solver stops on 'timestep too small' at outp at some pin
-# edges, at a different edge for each solver setting (design failures notes, "Solver stops at the
-# ambient-loop phase edges"). A setting is tried only after the one before it stopped that way.
-SETTINGS = ("", "option klu", "option pivrel=1e-5", "option vntol=1e-4", "option pivrel=1e-6",
-            "option klu vntol=1e-4", "option pivrel=1e-5 vntol=1e-4", "option abstol=1e-11")
+# edges, at a different edge for each solver setting and start (design failures notes, "Solver stops at the
+# ambient-loop phase edges"). A setting is tried only after the one before it stopped that way. Each
+# solver option is tried with the supply at vdd from the start, then with the supply ramping up in
+# power-down (the decks' supply_start).
+OPTIONS = ("", "option klu", "option pivrel=1e-5", "option vntol=1e-4", "option pivrel=1e-6",
+           "option klu vntol=1e-4", "option pivrel=1e-5 vntol=1e-4", "option abstol=1e-11")
+SETTINGS = tuple(f"alterparam supply_start={start}\nreset\n{option}".rstrip() if start == 0 else option
+                 for start in (1, 0) for option in OPTIONS)
 # the defaults that each setting starts from, where the settings build up in one session
 DEFAULTS = "option sparse pivrel=1e-3 vntol=1e-6 abstol=1e-12"
 MARK = "* SOLVER SETTING"
@@ -68,7 +72,8 @@ def run(deck_path, folder, header, netlist):
         output = result.stdout + result.stderr
         (folder / f"run_{index}.log").write_text(output)
         if stopped_on_time_step(output):
-            print(f"deck retry: setting {index} ({setting or 'default'}) stopped on the time step", file=sys.stderr)
+            label = setting.replace("\n", "; ") or "default"
+            print(f"deck retry: setting {index} ({label}) stopped on the time step", file=sys.stderr)
             continue
         if result.returncode != 0 or FAILED.search(output):
             raise BenchError(f"ngspice failed with setting {index}; see {folder / f'run_{index}.log'}")

@@ -403,9 +403,11 @@ up to 10 uA of LED on top.
   only while pd stays low.
 - The trim DAC acts at the outputs, after the sensed point, so a chip that uses the loop is trimmed in hold.
 
-The loop, broken at the memory gate, crosses at 158 kHz dark and 256 kHz with 10 uA at tt with 77.7 and 73.3
-degrees of margin (alc_ac bench). The ambient phase settles to 1 % of the ambient's output, or 20 nA, within
-the times below, and a 100 us hold with 10 uA held moves the output by the droop below.
+The loop, broken at the memory gate, crosses at 163 kHz dark and 279 kHz with 10 uA at tt with 91 and 94
+degrees of margin, and at 85 to 354 kHz with at least 71.7 degrees over the five CI corners (alc_ac bench).
+The ambient phase settles to 1 % of the ambient's output, or 20 nA, within the times below, and a 100 us hold
+with 10 uA held moves the output by the droop below. With 10 uA held the macro draws 312.6 uW at tt, above
+the 300 uW aim, and the sampled-noise estimate is 11.0 nA against 2.5 nA; both are listed as open.
 
 .. BEGIN GENERATED AMBIENT TABLE
 .. END GENERATED AMBIENT TABLE

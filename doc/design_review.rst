@@ -579,7 +579,8 @@ The ambient loop's plan was reviewed before it was filed, and cases 44 to 50 bel
 circuit chosen for sial_alc then went to one more fresh reviewer, who read only the specification, the plan and
 the chosen circuit, worked by hand and with single-device ngspice runs on the kit's models, and found cases 76
 to 83. Cases 69 to 75 belong to the plan's own review of the operating-range work. Figures are from ``signoff
-sim`` runs of the landed block at the named corner unless a row names another run.
+sim`` runs and the sign-off run of the ambient benches at the named corner, made on commit a64b41e and the
+bench changes that follow it in this landing, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -596,8 +597,8 @@ sim`` runs of the landed block at the named corner unless a row names another ru
        current into both inputs and starves the lit M3 at low bias.
      - serious
      - One held PMOS source at inn (xmem). A replica on the same gate at 1:8 feeds an NMOS mirror whose
-       output xsink sinks at inp, so the loop holds one degree of freedom. The common-mode current left is
-       0.074 uA at tt and 0.126 uA at slow_cold with 10 uA held.
+       output xsink sinks at inp, so the loop holds one degree of freedom. The common-mode current left with
+       10 uA held is 0.074 uA at tt and at most 0.205 uA at the five CI corners.
      - alc_acquire bench (alc_cm_ua, row alc_common_mode); the planted fault alc_sink_half.patch
    * - 45
      - slow_cold, 0.1 uA of ambient, first ambient phase after wake-up: the memory gm falls, the crossing drops
@@ -605,13 +606,15 @@ sim`` runs of the landed block at the named corner unless a row names another ru
      - serious
      - A standing current of about 2.4 uA in xmem with a matching fixed sink (xfixn) and source (xfixp), and a
        precharge that puts the hold node on a diode copy of xmem at its standing current. Acquisition from
-       wake-up with 0.1 uA: 4.2 us at tt, 6.3 us at slow_cold.
+       wake-up with 0.1 uA: 5.5 us at tt, 7.7 us at slow_cold, 8.6 us at typical_hot_wcs.
      - alc_acquire bench (acquire_wake_us, row alc_acquire)
    * - 46
      - alc_sampled_noise at tt: the loop freezes every noise inside its bandwidth, so the front end, the
        sense stage and kT/C add up to 2.8 nA against a 1 nA aim.
      - serious
-     - The aim is 2.5 nA input-referred at tt, estimated from .noise of the tracking loop plus kT/C.
+     - The aim is 2.5 nA input-referred at tt, estimated from .noise of the tracking loop plus kT/C. Not met:
+       the estimate is 11.0 nA, because the sense pair runs at 0.63 uA a side (about 15 uS, not the 90 uS of
+       the budget). Listed as alc_sampled_noise.
      - alc_noise bench (row alc_sampled_noise)
    * - 47
      - alc_residual over 30 samples: the sense stage's offset reaches the outputs as gm3 x Vos, 400 nA sigma
@@ -625,7 +628,8 @@ sim`` runs of the landed block at the named corner unless a row names another ru
        integral at the pulse end loses 0.84 %.
      - serious
      - The charge is taken against the held output just before the pulse and integrated to 0.5 us past its
-       end. 0.5 % at tt, the function row's tolerance elsewhere. 1.0014 at tt.
+       end. 0.5 % at tt, the function row's tolerance elsewhere. 1.0014 at tt, 0.9948 to 1.0155 at the other
+       CI corners.
      - ppg_cycle bench (rows ppg_cycle_typical, ppg_cycle)
    * - 49
      - CI time: five corners bring the run near 30 minutes before the ALC rows, and a mismatch run of them at
@@ -645,15 +649,17 @@ sim`` runs of the landed block at the named corner unless a row names another ru
        0.41 V gate step in 3.6 to 5 us. A tanh model gives 12 to 31 us to 1 %.
      - serious
      - Standing current 2.4 uA with Rm near 10 kOhm (eight 82 kOhm rhigh units), and a Miller integrator
-       whose second stage drives the hold node. Crossing 158 kHz dark and 256 kHz with 10 uA at tt,
-       acquisition 4.2 us from wake-up and 1.7 us from a hold at tt.
+       whose second stage drives the hold node. Crossing 163 kHz dark and 279 kHz with 10 uA at tt (85 to
+       354 kHz over the CI corners), acquisition 5.5 us from wake-up and 3.1 us from a hold at tt, at most
+       8.6 us at the five CI corners.
      - alc_ac bench (crossing_dark_khz, crossing_lit_khz); alc_acquire bench
    * - 77
      - The single-stage transconductor's DC gain (35 to 180) leaves gm3 x dh / A at the output, 0.41 to
        0.86 uA between 0.1 and 10 uA of ambient, which one trim code cannot cancel.
      - serious
-     - The Miller integrator's two stages give a loop gain of 150 to 210 at 1 kHz and an integrator below
-       that. The held output moves by a few nA between the ambients.
+     - The Miller integrator's two stages give a loop gain of about 150 to 320 at 1 kHz and an integrator
+       below that. At tt with no mismatch the held output reads -15.9, -12.5 and -8.1 nA at 0.1, 1 and
+       10 uA of ambient.
      - alc_residual bench (residual at 0.1, 1 and 10 uA)
    * - 78
      - Droop: an off pull-up and the switch's NMOS at Vgs = 0 leak 10 to 500 times the 10 pA budget into a
@@ -662,7 +668,7 @@ sim`` runs of the landed block at the named corner unless a row names another ru
      - The hold node is driven by the second stage, so leakage matters only on the Miller node (trip), which
        moves by millivolts. The sampling switch is a T whose middle node sits on a replica of trip's level
        in hold. The second stage's input device is 4 um2, because a 128 um2 one leaked 24 pA at fast_hot
-       through its gate. Droop over 100 us with 10 uA held: 5.3 nA at tt.
+       through its gate. Droop over 100 us with 10 uA held: 5.3 nA at tt, at most 6.2 nA (fast_hot).
      - alc_hold bench (droop_na, row alc_droop)
    * - 79
      - The precharge from an Is/4 diode takes about 20 us, and at wake-up the balancing sources run while the
@@ -696,4 +702,5 @@ sim`` runs of the landed block at the named corner unless a row names another ru
        error, so 0.5 to 1.1 uA of common-mode current at 10 uA held.
      - minor
      - Long (4 um) degenerated mirror devices. The common-mode current with 10 uA held is 0.074 uA at tt.
+       The planted fault alc_sink_half.patch (four of the sink's eight units) raises it to 1.51 uA.
      - alc_acquire bench (alc_cm_ua, row alc_common_mode)

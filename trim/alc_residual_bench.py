@@ -7,16 +7,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import sial_trim  # noqa: E402
-from deck_retry import DEFAULTS, SETTINGS  # noqa: E402
+from deck_retry import DEFAULTS, OPTIONS  # noqa: E402
 from trim_bench import Session  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "alc_residual.sp"
 
-# the first hold ends at 15 us, so the code-0 run stops there
-FIRST_HOLD_END = "15u"
-CYCLE_END = "39u"
-HOLDS = {"0.1": ("13.5u", "15u"), "1": ("25.5u", "27u"), "10": ("37.5u", "39u")}
+# the first hold ends at 19 us, so the code-0 run stops there
+FIRST_HOLD_END = "19u"
+CYCLE_END = "43u"
+HOLDS = {"0.1": ("17.5u", "19u"), "1": ("29.5u", "31u"), "10": ("41.5u", "43u")}
 
 
 def hold_output(session, start, end):
@@ -25,20 +25,21 @@ def hold_output(session, start, end):
 
 
 def run_cycle(session, end):
-    """The cycle up to end; after a stop on the time step, again with the next solver setting, first with
-    20 ns steps and then with 5 ns. Each attempt starts from the defaults, in the session that keeps the
-    mismatch sample. Returns the attempt that ran."""
-    attempts = [(setting, step) for step in ("20n", "5n") for setting in SETTINGS]
-    for index, (setting, step) in enumerate(attempts):
+    """The cycle up to end; after a stop on the time step, again with the next solver option and start, as
+    benches/deck_retry.py tries them, first in 20 ns steps and then in 5 ns. Each attempt starts from the
+    defaults, in the session that keeps the mismatch sample. Returns the attempt that ran."""
+    attempts = [(start, option, step) for step in ("20n", "5n") for start in (1, 0) for option in OPTIONS]
+    for index, (start, option, step) in enumerate(attempts):
+        session.run(f"alterparam supply_start={start}")
+        session.run("reset")
         session.run(DEFAULTS)
-        if setting:
-            session.run(setting)
+        if option:
+            session.run(option)
         try:
             session.run(f"tran 5n {end} 0 {step}")
         except RuntimeError as error:
             if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
                 raise
-            session.run("reset")
             continue
         session.run("let iout = i(vlp) - i(vln)")
         return index
