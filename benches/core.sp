@@ -5,6 +5,7 @@
 .include ../cells/sial_mirror.sp
 .include ../cells/sial_dac.sp
 .include ../cells/sial_ctrl.sp
+.include ../cells/sial_alc.sp
 .include lib/pin_driver.sp
 .include lib/next_stage.sp
 .include lib/photodiode.sp

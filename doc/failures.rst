@@ -403,6 +403,11 @@ inverter had begun to switch, so the stop is in the linear solve, not in the cir
   with the next solver setting only after a stop on the time step and prints the setting used
   (``solver_setting``), and the residual bench does the same inside its session. The cause is not found, and
   the retries are listed in signoff/pending as ``alc_solver_retries``.
+- In the first clean-clone CI run with the retries (commit a64b41e) the alc_hold bench at slow_cold stopped at
+  the pd edge with all eight settings. With the supply ramped up in power-down it ran, and alc_acquire at
+  slow_cold then stopped with every setting where it had run with the supply at vdd from the start. Each
+  setting is now tried with both starts (the decks' supply_start), and pd falls at 5 us in every ambient
+  bench, as in the wake bench.
 
 Operating point read before an AC run
 -------------------------------------
@@ -422,3 +427,11 @@ Leakage into the hold stage
 - Dummies beside the inner sampling switch leaked 2 to 3 pA at fast_hot while on, and were left out.
 - The first sense stage loaded its pair with an NMOS mirror. Its output must sit at the hold stage's trip
   point near vdd - 0.45 V, above the pair's source, so the currents are folded to a PMOS mirror.
+
+Enable-edge start-up read at the supply ramp
+--------------------------------------------
+
+With the ambient-loop pins and logic in place, the startup bench read 5.17 us at tt, slow_cold and fast_hot
+against the 5 us row, while the reference current settled 0.2 us after the enable edge. During the bench's
+100 ns supply ramp pd lags vdd, and pd_share crossed 0.5 falling within that ramp, which the bench took as the
+enable edge. The edge is now looked for after 1 us (``td=1u``), and the row reads 0.16 us at tt.
