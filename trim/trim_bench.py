@@ -102,11 +102,13 @@ def measure_at(session, code):
     return measure(session)
 
 
-def main():
+def open_session(source, title, name):
+    """A session with the signoff header and netlist in front of the bench deck at source, loaded from the
+    run folder as name."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / "trim_run.sp"
-    body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
-    deck.write_text("* trim run\n"
+    deck = folder / name
+    body = source.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
+    deck.write_text(f"* {title}\n"
                     f".include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n" + body)
 
@@ -116,6 +118,11 @@ def main():
         if line.strip() and not line.startswith("*"):
             session.run(line.strip())
     session.run(f"source {deck}")
+    return session
+
+
+def main():
+    session = open_session(DECK, "trim run", "trim_run.sp")
 
     # CODE 0
     before = measure(session)
