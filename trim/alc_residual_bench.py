@@ -1,5 +1,6 @@
 """Ambient-loop residual bench: offset in hold at code 0, code from the trim procedure, residual at three ambients."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import sial_trim  # noqa: E402
 from deck_retry import DEFAULTS, OPTIONS  # noqa: E402
-from trim_bench import open_session  # noqa: E402
+from trim_bench import Session  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "alc_residual.sp"
@@ -45,7 +46,19 @@ def run_cycle(session, end):
 
 
 def main():
-    session = open_session(DECK, "ambient-loop residual run", "alc_residual_run.sp")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / "alc_residual_run.sp"
+    body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
+    deck.write_text("* ambient-loop residual run\n"
+                    f".include {os.environ['SIGNOFF_HEADER']}\n"
+                    f".include {os.environ['SIGNOFF_NETLIST']}\n" + body)
+
+    session = Session(folder / "ngspice.log")
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    for line in init.read_text().splitlines():
+        if line.strip() and not line.startswith("*"):
+            session.run(line.strip())
+    session.run(f"source {deck}")
 
     # CODE 0, HELD AFTER 0.1 UA
     settings = [run_cycle(session, FIRST_HOLD_END)]

@@ -102,13 +102,11 @@ def measure_at(session, code):
     return measure(session)
 
 
-def open_session(source, title, name):
-    """A session with the signoff header and netlist in front of the bench deck at source, loaded from the
-    run folder as name."""
+def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / name
-    body = source.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
-    deck.write_text(f"* {title}\n"
+    deck = folder / "trim_run.sp"
+    body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
+    deck.write_text("* trim run\n"
                     f".include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n" + body)
 
@@ -118,11 +116,6 @@ def open_session(source, title, name):
         if line.strip() and not line.startswith("*"):
             session.run(line.strip())
     session.run(f"source {deck}")
-    return session
-
-
-def main():
-    session = open_session(DECK, "trim run", "trim_run.sp")
 
     # CODE 0
     before = measure(session)
