@@ -32,56 +32,54 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run made by `.ci/run` in a clean clone on 2026-12-25 (signoff
-1.6c, commit d363518, 22 minutes on 8 cores). It covers five corners: tt, slow_cold and fast_hot of the
-specification, and two combinations of the operating range kept as corners of the project's own,
-fast_cold_wcs (ff devices, wcs passives, 1.32 V, -20 C) and typical_hot_wcs (tt devices, wcs passives, 1.08 V,
-85 C). "Where" is the corner of the worst figure, and mismatch rows are 30 fixed-seed samples at tt.
+The figures below come from the two whole-macro configurations of the sign-off run made by `.ci/run` in a
+clean clone on 2026-12-25 (signoff 1.6c, commit e506b9e). The datasheet's generated tables list every row
+with its least, typical and greatest figure. signoff/sial_front.toml runs the
+specification's corners tt, slow_cold and fast_hot with the mismatch rows (30 fixed-seed samples at tt), and
+signoff/sial_front_range.toml runs two combinations of the operating range kept as corners of the project's
+own, fast_cold_wcs (ff devices, wcs passives, 1.32 V, -20 C) and typical_hot_wcs (tt devices, wcs passives,
+1.08 V, 85 C). "Where" is the corner of the worst figure. The rows whose names start with the ambient loop's
+words (ambient phase, hold, PPG cycle, alc_en) are the project's own aims, not limits of the specification.
 
 Every transistor figure comes from the whole macro with sial_core and sial_mirror simulated from their drawn
-layout, extracted with capacitance only, and sial_aux, sial_bias, sial_dac and sial_ctrl (kit standard cells)
-from their schematics. signoff words each status "on the schematic" while any block is undrawn, so the rows
-whose limit says "extracted core" (zin, bandwidth, peaking) are met on the extracted core, and the rows whose
-limit says "schematic" used the same extracted core. The model row compares the Verilog-A model with those
-transistors, the logic rows run the RTL around the model, and the flow rows judge the routed control block.
-sial_mirror and sial_core ended SIGNOFF PASS and sial_front SIGNOFF OPEN, because one row is on the pending
-list.
+layout, extracted with capacitance only, and sial_aux, sial_bias, sial_dac, sial_alc and sial_ctrl (kit standard
+cells) from their schematics. signoff words each status "on the schematic" while any block is undrawn, so the
+rows whose limit says "extracted core" are met on the extracted core, and the rows whose limit says
+"schematic" used the same extracted core. The model row compares the Verilog-A model with those transistors,
+the logic rows run the RTL around the model, and the flow rows judge the routed control block. The sampled
+noise is an estimate from .noise and kT/C.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Input impedance at 100 kHz, each input, extracted core | at most 25 | 22.694 | ohm | typical_hot_wcs | 6.9876 | 22.694 | met on the schematic |
-| Current-gain -3 dB bandwidth, 10 pF source, extracted core | at least 3 | 8.8208 | MHz | typical_hot_wcs | 8.8208 | 13.585 | met on the schematic |
-| Current-gain peaking, 10 pF source, extracted core | at most 1 | 0.014693 | dB | typical_hot_wcs | -8.6859e-07 | 0.014693 | met on the schematic |
-| Common-mode input current to differential output at 100 kHz, least over mismatch, schematic | at least 40 | 41.82 | dB | tt sample 13 | 41.82 | 70.989 | met on the schematic |
-| Differential output offset current after trim, 27 C and 1.2 V, largest over mismatch, schematic | at most 60 | 24.058 | nA | tt sample 16 | 1.572 | 24.058 | met on the schematic |
-| Enable to output settled within 1 % | at most 2 | 1.4315 | us | typical_hot_wcs | 1.0362 | 1.4315 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.45909 | uA | fast_hot | 0.45909 | 0.45909 | met on the schematic |
-| Supply power, active | at most 300 | 285.85 | uW | tt | 285.85 | 285.85 | met on the schematic |
-| Input-referred current noise at 100 kHz, from .noise | at most 5 | 4.8195 | pA/rtHz | fast_hot | 3.704 | 4.8195 | met on the schematic (stretch) |
-| Differential output current for 10 mV supply ripple at 1 MHz, largest over mismatch, schematic | at most 30 | 3.2166 | nA | tt sample 22 | 2.3291 | 3.2166 | met on the schematic (stretch) |
-| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.98, at most 1.02 | 1.0014 |  | tt | 1.0014 | 1.0014 | met on the schematic |
-| Whole macro with its logic, 0 to 10 uA photocurrent at 100 kHz: output over input current | at least 0.95, at most 1.05 | 1.0154 |  | fast_cold_wcs | 0.99486 | 1.0154 | met on the schematic |
-| Phase margin of the auxiliary-amplifier loop, 10 pF source | at least 45 | 41.255 | deg | typical_hot_wcs | 41.255 | 109.33 | missed on the schematic |
-| Phase margin of the shunt loop, 10 pF source | at least 45 | 49.818 | deg | typical_hot_wcs | 49.818 | 80.755 | met on the schematic |
-| Reference current within 2 % of final after a 10 us supply ramp | at most 5 | 0.26946 | us | slow_cold | 0.12651 | 0.26946 | met on the schematic |
-| Verilog-A model against the transistors on -3 dB bandwidth | at most 15 | 0.05 | % | typical_hot_wcs | 0 | 0.05 | met on the schematic |
-| Checks failed by the self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Unknown outputs in power-down, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners | at least 0 | 7.1389 | ns | tt | 7.1389 | 7.1389 | met |
-| Worst hold slack, slow and fast corners | at least 0 | 0.1376 | ns | tt | 0.1376 | 0.1376 | met |
-| Routing and DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Row | Limit or aim | Worst | Where | Status |
+|---|---|---|---|---|
+| Input impedance at 100 kHz, each input, extracted core | at most 25 ohm | 22.8 ohm | typical_hot_wcs | met |
+| Current-gain bandwidth, 10 pF source, extracted core | at least 3 MHz | 8.54 MHz | typical_hot_wcs | met |
+| Current-gain peaking, extracted core | at most 1 dB | 0 dB | all | met |
+| Enable to output settled within 1 % | at most 2 us | 1.57 us | typical_hot_wcs | met |
+| Supply current in power-down | at most 2 uA | 0.648 uA | fast_hot | met |
+| Supply power, active | at most 300 uW | 287.9 uW | tt | met |
+| Phase margin of the aux loop | at least 45 deg | 47.9 deg (tt, slow_cold, fast_hot), 42.6 deg | typical_hot_wcs | met at the specification's corners, missed and listed at typical_hot_wcs |
+| Phase margin of the shunt loop | at least 45 deg | 51.2 deg | typical_hot_wcs | met |
+| Reference start-up after a 10 us supply ramp | at most 5 us | 0.20 us | typical_hot_wcs | met |
+| Whole macro, output over input current | 0.95 to 1.05 | 1.0154 | fast_cold_wcs | met |
+| Verilog-A model against the transistors on bandwidth | at most 15 % | 0.07 % | typical_hot_wcs | met |
+| Ambient phase to 1 % (0.1 uA from wake-up, 10 uA from a hold) | at most 10 us | 8.61 us | typical_hot_wcs | met |
+| Output change over a 100 us hold with 10 uA | at most 10 nA | 6.2 nA | fast_hot | met |
+| Common-mode current of the held source and sink | at most 1 uA | 0.205 uA | fast_cold_wcs | met |
+| Ambient-loop phase margin, broken at the memory gate | at least 60 deg | 71.7 deg | fast_hot | met |
+| Input impedance in hold, 10 uA held and 10 uA of LED | at most 25 ohm | 23.2 ohm | typical_hot_wcs | met |
+| PPG cycle, pulse charge over photocharge | 0.95 to 1.05 (0.995 to 1.005 at tt) | 1.0155 (1.0014 at tt) | fast_cold_wcs | met |
+| Supply power with alc_en high, 10 uA held | at most 300 uW | 312.6 uW | tt | missed, listed |
+| Sampled noise frozen into a hold, estimate | at most 2.5 nA | 11.0 nA | tt | missed, listed |
 
-The aux-loop margin is met at tt, slow_cold and fast_hot but misses 45 degrees at both corners of the
-project's own (41.3 degrees at typical_hot_wcs), where the reference runs at 0.66 and 0.67 of its tt current.
-The core was widened for the high end of the bias range (M3 at a lower overdrive, M1 at 20 uA), which the old
-core could not take, and the low end lost margin. Every other row is met at all five corners, all four
-planted faults are caught, and the model's bandwidth is within 0.05 % of the transistors'.
+The aux-loop margin is met at the specification's corners but misses 45 degrees at typical_hot_wcs, where the
+reference runs at about two thirds of its tt current, and is listed under sial_front_range. With alc_en high
+and 10 uA of ambient held the macro draws 312.6 uW at tt, and the noise frozen into a hold is estimated at
+11.0 nA, both above the ambient loop's aims and listed. Every other row is met at the corners it runs at.
 
-Outside CI, `make crossings` ran all 48 combinations of the operating range and `make bias-window` measured
-the window of bias that the core takes (doc/crossings.rst). The reference still spans 0.453 to 1.699 of tt, and
-where it falls below about 0.9 of tt the aux margin misses (38.3 degrees at the worst); at ff or fs devices
-with wcs passives at 85 C Zin misses too (up to 45.1 ohm). Each open item is on `signoff/pending`, and
-doc/design_review.rst keeps the review cases behind them.
+Outside CI, `make crossings` ran all 48 combinations of the operating range on commit ef8554c, before the
+ambient loop, and `make bias-window` measured the window of bias that the core takes (doc/crossings.rst).
+Neither was run again for this landing. Each open item is on `signoff/pending`, and doc/design_review.rst keeps
+the review cases behind them.
 
 ## Pins
 
@@ -237,10 +235,12 @@ reaches. signoff notes this under each such bench.
 ## CI
 
 `.ci/run` installs make, patch, rsync, pytest, numpy and the klayout Python module where they are missing, runs
-`make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs
-`signoff run` on signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_front.toml, prints the time
-of each, and prints `signoff/pending`. In a clean clone with an empty HOME on the 8-core development machine
-it took 22 min of wall time on 2026-12-25 (19 s, 34 s and 1260 s for the three configurations), with
-sial_mirror and sial_core at SIGNOFF PASS and sial_front at SIGNOFF OPEN. Every simulation runs with ngspice's
+`make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs `signoff run` on
+signoff/sial_mirror.toml and signoff/sial_core.toml, and on signoff/sial_front.toml and
+signoff/sial_front_range.toml side by side, prints the time of each, and prints `signoff/pending`. In a clean
+clone with an empty HOME on the 8-core development machine (commit e506b9e, 2026-12-25), sial_mirror and
+sial_core ended SIGNOFF PASS and sial_front_range SIGNOFF OPEN after 1017 s, with its one open row listed.
+The run takes longer than the 30-minute aim: the 5 ns power-ups, the ambient-loop transients with their
+solver retries and the residual's 30 samples take most of it. Every simulation runs with ngspice's
 `rshunt=1e12`, because the extracted blocks otherwise stopped some power-ups on 'timestep too small' (design
 failures notes, "Power-up of the extracted blocks").
