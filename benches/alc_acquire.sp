@@ -14,11 +14,18 @@ rsup vsup vdd 0.5
 * PINS
 * pd falls at 5 us with alc_en high throughout. The first ambient phase starts from the precharged hold
 * node with 0.1 uA, the second from the hold of the first after the ambient has stepped to 10 uA.
-vpd spd 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* The pin edges are written in 1 ns segments, so that no time step spans the pin driver's switching,
+* which stopped ngspice (design failures notes, "Solver stops at the ambient-loop phase edges").
+vpd spd 0 pwl(0 {vdd}
++ 5.000u {vdd} 5.001u {0.9*vdd} 5.002u {0.8*vdd} 5.003u {0.7*vdd} 5.004u {0.6*vdd} 5.005u {0.5*vdd} 5.006u {0.4*vdd} 5.007u {0.3*vdd} 5.008u {0.2*vdd} 5.009u {0.1*vdd} 5.010u 0)
 xdrivepd spd pd vdd 0 pin_driver
 valcen salcen 0 {vdd}
 xdrivealcen salcen alc_en vdd 0 pin_driver
-vtrack strack 0 pwl(0 0 8u 0 8.01u {vdd} 20u {vdd} 20.01u 0 25u 0 25.01u {vdd} 37u {vdd} 37.01u 0)
+vtrack strack 0 pwl(0 0
++ 8.000u 0 8.001u {0.1*vdd} 8.002u {0.2*vdd} 8.003u {0.3*vdd} 8.004u {0.4*vdd} 8.005u {0.5*vdd} 8.006u {0.6*vdd} 8.007u {0.7*vdd} 8.008u {0.8*vdd} 8.009u {0.9*vdd} 8.010u {vdd}
++ 20.000u {vdd} 20.001u {0.9*vdd} 20.002u {0.8*vdd} 20.003u {0.7*vdd} 20.004u {0.6*vdd} 20.005u {0.5*vdd} 20.006u {0.4*vdd} 20.007u {0.3*vdd} 20.008u {0.2*vdd} 20.009u {0.1*vdd} 20.010u 0
++ 25.000u 0 25.001u {0.1*vdd} 25.002u {0.2*vdd} 25.003u {0.3*vdd} 25.004u {0.4*vdd} 25.005u {0.5*vdd} 25.006u {0.6*vdd} 25.007u {0.7*vdd} 25.008u {0.8*vdd} 25.009u {0.9*vdd} 25.010u {vdd}
++ 37.000u {vdd} 37.001u {0.9*vdd} 37.002u {0.8*vdd} 37.003u {0.7*vdd} 37.004u {0.6*vdd} 37.005u {0.5*vdd} 37.006u {0.4*vdd} 37.007u {0.3*vdd} 37.008u {0.2*vdd} 37.009u {0.1*vdd} 37.010u 0)
 xdrivetrack strack alc_track vdd 0 pin_driver
 iph inn inp pwl(0 0 0.1u 0 0.11u 0.1u 22u 0.1u 22.01u 10u)
 
@@ -94,6 +101,12 @@ let common_mode_size = abs(common_mode_ua)
 echo "alc_cm_signed_ua = $&common_mode_ua"
 echo "alc_cm_ua = $&common_mode_size"
 let memory_ua = abs(memory_current) * 1e6
-echo "memory_ua = $&memory_ua"
+* A device current that the netlist does not name (an extracted block) reads as zero, so the figures above
+* would be void; an empty figure makes the bench fail.
+if memory_ua < 1
+  echo "memory_ua ="
+else
+  echo "memory_ua = $&memory_ua"
+end
 .endc
 .end

@@ -14,11 +14,16 @@ rsup vsup vdd 0.5
 * PINS AND LIGHT
 * pd falls at 5 us. Tracking from 8 us, dark until 18 us, then 10 uA of ambient, held from 34 us. The LED
 * adds 0 to 10 uA at 100 kHz from 139 us.
-vpd spd 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* The pin edges are written in 1 ns segments, so that no time step spans the pin driver's switching,
+* which stopped ngspice (design failures notes, "Solver stops at the ambient-loop phase edges").
+vpd spd 0 pwl(0 {vdd}
++ 5.000u {vdd} 5.001u {0.9*vdd} 5.002u {0.8*vdd} 5.003u {0.7*vdd} 5.004u {0.6*vdd} 5.005u {0.5*vdd} 5.006u {0.4*vdd} 5.007u {0.3*vdd} 5.008u {0.2*vdd} 5.009u {0.1*vdd} 5.010u 0)
 xdrivepd spd pd vdd 0 pin_driver
 valcen salcen 0 {vdd}
 xdrivealcen salcen alc_en vdd 0 pin_driver
-vtrack strack 0 pwl(0 0 8u 0 8.01u {vdd} 34u {vdd} 34.01u 0)
+vtrack strack 0 pwl(0 0
++ 8.000u 0 8.001u {0.1*vdd} 8.002u {0.2*vdd} 8.003u {0.3*vdd} 8.004u {0.4*vdd} 8.005u {0.5*vdd} 8.006u {0.6*vdd} 8.007u {0.7*vdd} 8.008u {0.8*vdd} 8.009u {0.9*vdd} 8.010u {vdd}
++ 34.000u {vdd} 34.001u {0.9*vdd} 34.002u {0.8*vdd} 34.003u {0.7*vdd} 34.004u {0.6*vdd} 34.005u {0.5*vdd} 34.006u {0.4*vdd} 34.007u {0.3*vdd} 34.008u {0.2*vdd} 34.009u {0.1*vdd} 34.010u 0)
 xdrivetrack strack alc_track vdd 0 pin_driver
 iambient inn inp pwl(0 0 18u 0 18.01u 10u)
 iled inn inp pulse(0 10u 139u 10n 10n 4.99u 10u)
@@ -51,6 +56,8 @@ meas tran held_start avg iout from=35u to=36u
 meas tran held_end avg iout from=135u to=136u
 let droop = abs(held_end - held_start) * 1e9
 echo "droop_na = $&droop"
+let droop_signed = (held_end - held_start) * 1e9
+echo "droop_signed_na = $&droop_signed"
 let held_na = held_start * 1e9
 echo "held_output_na = $&held_na"
 

@@ -14,11 +14,16 @@ rsup vsup vdd 0.5
 * CYCLE
 * pd falls at 5 us, the ambient phase runs from 8 to 20 us, and the LED pulse starts at 22 us. The pulse
 * has 10 ns edges and a 1.99 us top, so its charge is exactly 10 uA x 2 us.
-vpd spd 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* The pin edges are written in 1 ns segments, so that no time step spans the pin driver's switching,
+* which stopped ngspice (design failures notes, "Solver stops at the ambient-loop phase edges").
+vpd spd 0 pwl(0 {vdd}
++ 5.000u {vdd} 5.001u {0.9*vdd} 5.002u {0.8*vdd} 5.003u {0.7*vdd} 5.004u {0.6*vdd} 5.005u {0.5*vdd} 5.006u {0.4*vdd} 5.007u {0.3*vdd} 5.008u {0.2*vdd} 5.009u {0.1*vdd} 5.010u 0)
 xdrivepd spd pd vdd 0 pin_driver
 valcen salcen 0 {vdd}
 xdrivealcen salcen alc_en vdd 0 pin_driver
-vtrack strack 0 pwl(0 0 8u 0 8.01u {vdd} 20u {vdd} 20.01u 0)
+vtrack strack 0 pwl(0 0
++ 8.000u 0 8.001u {0.1*vdd} 8.002u {0.2*vdd} 8.003u {0.3*vdd} 8.004u {0.4*vdd} 8.005u {0.5*vdd} 8.006u {0.6*vdd} 8.007u {0.7*vdd} 8.008u {0.8*vdd} 8.009u {0.9*vdd} 8.010u {vdd}
++ 20.000u {vdd} 20.001u {0.9*vdd} 20.002u {0.8*vdd} 20.003u {0.7*vdd} 20.004u {0.6*vdd} 20.005u {0.5*vdd} 20.006u {0.4*vdd} 20.007u {0.3*vdd} 20.008u {0.2*vdd} 20.009u {0.1*vdd} 20.010u 0)
 xdrivetrack strack alc_track vdd 0 pin_driver
 iambient inn inp pwl(0 0 0.5u 0 0.51u 10u)
 iled inn inp pwl(0 0 22u 0 22.01u 10u 24u 10u 24.01u 0)

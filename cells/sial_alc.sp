@@ -55,7 +55,7 @@ xloadp diodep diodep vss vss sg13_lv_nmos w=10u l=10u ; 100 um2 for offset
 xloadn dioden dioden vss vss sg13_lv_nmos w=10u l=10u ; matches xloadp
 xloadpoff diodep alc_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 xloadnoff dioden alc_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
-xcwtail tail vss cparasitic c=10f
+xcwtail tail vss cparasitic c=58f ; wiring of the drawn block
 
 * SENSE STAGE OUTPUT
 * The output sits at the trip voltage of the hold stage, near vdd - 0.45 V and above the pair's source,
@@ -81,8 +81,8 @@ xrdrive3 driveres2 driveoff vss rhigh w=2u l=29u ; degeneration unit
 xdriveoff driveoff alc_on vss vss sg13_lv_nmos w=1u l=0.13u ; switch
 xzero trip holdtop vss rhigh w=1u l=60u ; about 85 kOhm, the zero that keeps 70 degrees at fast_hot with 10 uA
 xchold holdtop hold cap_cmim w=58u l=58u ; 5 pF
-xcwhold hold vss cparasitic c=20f
-xcwtrip trip vss cparasitic c=20f
+xcwhold hold vss cparasitic c=158f ; wiring of the drawn block
+xcwtrip trip vss cparasitic c=99f ; wiring of the drawn block
 
 * TRIP LEVEL
 xtripref tripref tripref vdd vdd sg13_lv_pmos w=0.75u l=1u ; xstage at its current density

@@ -34,13 +34,19 @@ Block diagram
      inn o----+------+----> sial_alc (held source at inn, sink at inp, senses sp - sn)
                                                               sial_dac (trim) ------+
 
-sial_core and sial_mirror are drawn and extracted. sial_aux, sial_bias, sial_dac and sial_alc are transistor
+sial_core and sial_mirror are drawn and extracted. sial_alc is drawn, and the macro's benches simulate its
+schematic with the wiring capacitance of its extraction. sial_aux, sial_bias and sial_dac are transistor
 schematics, and sial_ctrl is RTL mapped onto the kit's standard cells.
 
 .. image:: sial_core_layout.png
    :width: 40%
 
 The drawn core (sial_core, 108.0 x 400.5 um) as written by ``make layout`` and drawn by layout/render.py.
+
+.. image:: sial_alc_layout.png
+   :width: 40%
+
+The drawn ambient-light cancellation block (sial_alc, 178.9 x 270.3 um), drawn by layout/draw_alc.py.
 
 Pins
 ----
@@ -544,6 +550,9 @@ Run: signoff run of signoff/sial_front_range.toml inside .ci/run, in a clean clo
 The rows above are the project's own aims for the ambient loop, not limits of the specification. Where a row
 reads above its aim, signoff/pending lists it with the reason.
 
+The acquisition and hold curves under Curves below show the output through the ambient phases and through a
+100 us hold at tt, slow_cold and fast_hot.
+
 Behavioural model
 -----------------
 
@@ -624,3 +633,18 @@ doc/curves/curves.toml through ``signoff sim`` and names its run and commit unde
 .. image:: curves/zin.png
 
 .. image:: curves/cmrr.png
+
+.. image:: curves/alc_acquire.png
+
+Acquisition of the ambient loop (doc/curves/alc_acquire_curve.sp, a copy of the alc_acquire bench): pd falls at
+5 us with alc_en high, the first ambient phase takes 0.1 uA from the precharged hold node and the second takes
+10 uA from the hold of the first, and the lower plot is the distance from each phase's final value, with a dot
+at the acquisition time. Until the first ambient phase the output sits 3 to 8 uA below zero, the error of the
+precharged level, which that phase takes out.
+
+.. image:: curves/alc_hold.png
+
+The ambient loop in hold (doc/curves/alc_hold_curve.sp, a copy of the alc_hold bench): 10 uA acquired from 18 us
+is held from 34 us for 100 us before the LED adds 0 to 10 uA at 100 kHz. The lower plot shows the output in nA
+around the hold, with the step into hold (up to 8 nA, at fast_hot) and the droop between the two 1 us averages
+that the droop row compares.

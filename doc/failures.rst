@@ -408,6 +408,34 @@ inverter had begun to switch, so the stop is in the linear solve, not in the cir
   slow_cold then stopped with every setting where it had run with the supply at vdd from the start. Each
   setting is now tried with both starts (the decks' supply_start), and pd falls at 5 us in every ambient
   bench, as in the wake bench.
+- The clean-clone CI run of commit e506b9e failed on sial_front because sample 26 of alc_residual stopped at
+  an alc_track edge with all 32 attempts of the residual bench's session.
+- We then ran the residual cycle (43 us, code 0) by hand at tt on mismatch samples. With the defaults none of 8
+  samples ran through, and abstol, vntol or pivrel changed alone ran 0 to 2 of the same 8. Every stop came 0.3
+  to 5 ns into a 10 ns pin ramp, and sample 18 at code 1 stopped at 20.0003 us with every setting. The
+  accepted steps before a stop were 1 and 2 ns long, so the step that failed was the one across the pin
+  driver's switching, and after it no shorter step converged, down to 2.5e-20 s, also with itl4 at 40. The
+  stop always names outp, the first node of the circuit that a solution can move, which suggests that the
+  solve failed everywhere rather than at that node. We did not find why the shorter steps never converge.
+- Feeding the supply through 1 mOhm ran 10 of 14 samples, and a 2 ns maximum step ran sample 18. Giving each
+  10 ns pin ramp in 1 ns segments, the same ramp with a breakpoint every nanosecond, ran all 14 samples
+  through with the defaults on 1 mOhm, and the 8 samples above through on the 0.5 ohm supply. The ambient
+  decks keep 0.5 ohm and now write their pin edges that way.
+- With the segmented ramps, alc_acquire, alc_hold and ppg_cycle ran at tt, slow_cold and fast_hot with the
+  first setting except ppg_cycle at tt, which stopped at 5.1498 us on the first three settings, where the
+  ready latch in sial_bias flips during the wake-up, also with itl4 at 1000. Breakpoints every 0.25 ns over
+  the wake-up ran it through with the first setting but took 134 s against 52 s for the run with the fourth
+  setting, so that case is left to the retries.
+
+Device currents on the extracted ambient block
+----------------------------------------------
+
+When sial_alc was first drawn, signoff/sial_front.toml simulated its extraction. alc_acquire then printed a
+common-mode current and a memory current of exactly 0 at all five corners, because it reads them with
+``@n.xdut.xalc.xmem.nsg13_lv_pmos[ids]`` and the extracted netlist names its devices X0, X1 and so on. A zero
+common-mode current would have met its row and hidden the planted half sink. The macro's benches went back
+to the schematic of sial_alc, which now carries the extraction's wiring capacitance as its estimates, and
+alc_acquire fails when the memory current reads below 1 uA.
 
 Operating point read before an AC run
 -------------------------------------

@@ -51,10 +51,11 @@ def value(text):
     return number * scale.get(match.group(2)[:1], 1)
 
 
-def read_devices(cell):
+def read_instances(cell):
+    """The subckt's ports and each instance as name, model, nodes and parameters."""
     text = open(os.path.join(ROOT, "cells", cell + ".sp")).read()
     text = re.sub(r"\n\+", " ", text)
-    ports, devices = None, {}
+    ports, instances = None, []
     for line in text.splitlines():
         line = line.split(";")[0].strip()
         if line.lower().startswith(".subckt"):
@@ -65,16 +66,24 @@ def read_devices(cell):
         params = dict(word.split("=") for word in words if "=" in word)
         nodes = [word for word in words[1:] if "=" not in word]
         model = nodes.pop()
+        instances.append((words[0], model, nodes, params))
+    return ports, instances
+
+
+def read_devices(cell):
+    ports, instances = read_instances(cell)
+    devices = {}
+    for name, model, nodes, params in instances:
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             drain, gate, source, _ = nodes
-            devices[words[0]] = {"kind": model[-4:], "d": drain, "g": gate, "s": source,
-                                 "w": value(params["w"]), "l": value(params["l"]),
-                                 "ng": int(params.get("ng", 1))}
+            devices[name] = {"kind": model[-4:], "d": drain, "g": gate, "s": source,
+                             "w": value(params["w"]), "l": value(params["l"]),
+                             "ng": int(params.get("ng", 1))}
         elif model == "rhigh":
-            devices[words[0]] = {"kind": "rhigh", "d": nodes[0], "s": nodes[1],
-                                 "w": value(params["w"]), "l": value(params["l"]), "ng": 1}
+            devices[name] = {"kind": "rhigh", "d": nodes[0], "s": nodes[1],
+                             "w": value(params["w"]), "l": value(params["l"]), "ng": 1}
         elif model != "cparasitic":
-            raise SystemExit(f"{cell}: no layout for {words[0]} ({model})")
+            raise SystemExit(f"{cell}: no layout for {name} ({model})")
     return ports, devices
 
 
@@ -250,6 +259,36 @@ def channel_order(nets):
     return sorted(nets, key=lambda net: (side(net), net))
 
 
+def draw_columns(drawer, column, reach):
+    """Each net's Metal4 column over the height its tracks reach, at least 1 um."""
+    for net, (low, high) in reach.items():
+        high = max(high, low + 1000)
+        reach[net] = (low, high)
+        drawer.box((50, 0), column[net] - 100, low - 100, column[net] + 100, high + 100)
+
+
+def draw_guard_ring(drawer, column):
+    """A substrate ring round everything drawn so far, tied to the vss column on its top and bottom sides."""
+    bbox = drawer.top.bbox()
+    margin, ring = 2000, 780
+    x1, y1 = snap(bbox.left - margin - ring), snap(bbox.bottom - margin - ring)
+    x2, y2 = snap(bbox.right + margin), snap(bbox.top + margin)
+    side = drawer.pcell("ptap1", {"w": um((x2 + ring - x1) * 1e-9), "l": um(ring * 1e-9)})
+    drawer.place(side, x1, y1)
+    drawer.place(side, x1, y2)
+    upright = drawer.pcell("ptap1", {"w": um(ring * 1e-9), "l": um((y2 - y1 - ring) * 1e-9)})
+    drawer.place(upright, x1, y1 + ring)
+    drawer.place(upright, x2, y1 + ring)
+    for left, bottom, right, top in ((x1, y1, x2 + ring, y1 + ring), (x1, y2, x2 + ring, y2 + ring),
+                                     (x1, y1, x1 + ring, y2 + ring), (x2, y1, x2 + ring, y2 + ring)):
+        drawer.box((8, 0), left + 140, bottom + 160, right - 140, top - 160)
+    for ring_y in (y1 + ring // 2, y2 + ring // 2):
+        drawer.via("Metal1", "Metal4", column["vss"], ring_y)
+        for metal in ((10, 0), (30, 0)):
+            drawer.box(metal, column["vss"] - 200, ring_y - 200, column["vss"] + 200, ring_y + 200)
+    drawer.box((50, 0), column["vss"] - 100, y1 + ring // 2 - 100, column["vss"] + 100, y2 + ring // 2 + 100)
+
+
 def draw(cell_name):
     ports, devices = read_devices(cell_name)
     drawer = Drawer(cell_name)
@@ -308,30 +347,9 @@ def draw(cell_name):
             drawer.via("Metal3", "Metal4", column[net], track_y)
             low, high = reach.get(net, (track_y, track_y))
             reach[net] = (min(low, track_y), max(high, track_y))
-    for net, (low, high) in reach.items():
-        high = max(high, low + 1000)
-        reach[net] = (low, high)
-        drawer.box((50, 0), column[net] - 100, low - 100, column[net] + 100, high + 100)
+    draw_columns(drawer, column, reach)
 
-    # SUBSTRATE GUARD RING, TIED TO VSS ON ITS TOP AND BOTTOM SIDES
-    bbox = drawer.top.bbox()
-    margin, ring = 2000, 780
-    x1, y1 = snap(bbox.left - margin - ring), snap(bbox.bottom - margin - ring)
-    x2, y2 = snap(bbox.right + margin), snap(bbox.top + margin)
-    side = drawer.pcell("ptap1", {"w": um((x2 + ring - x1) * 1e-9), "l": um(ring * 1e-9)})
-    drawer.place(side, x1, y1)
-    drawer.place(side, x1, y2)
-    upright = drawer.pcell("ptap1", {"w": um(ring * 1e-9), "l": um((y2 - y1 - ring) * 1e-9)})
-    drawer.place(upright, x1, y1 + ring)
-    drawer.place(upright, x2, y1 + ring)
-    for left, bottom, right, top in ((x1, y1, x2 + ring, y1 + ring), (x1, y2, x2 + ring, y2 + ring),
-                                     (x1, y1, x1 + ring, y2 + ring), (x2, y1, x2 + ring, y2 + ring)):
-        drawer.box((8, 0), left + 140, bottom + 160, right - 140, top - 160)
-    for ring_y in (y1 + ring // 2, y2 + ring // 2):
-        drawer.via("Metal1", "Metal4", column["vss"], ring_y)
-        for metal in ((10, 0), (30, 0)):
-            drawer.box(metal, column["vss"] - 200, ring_y - 200, column["vss"] + 200, ring_y + 200)
-    drawer.box((50, 0), column["vss"] - 100, y1 + ring // 2 - 100, column["vss"] + 100, y2 + ring // 2 + 100)
+    draw_guard_ring(drawer, column)
 
     # PORTS
     for net in ports:
@@ -351,9 +369,10 @@ def draw(cell_name):
 
 
 # KLayout ends quietly with status 0 on SystemExit, so a failure leaves through os._exit
-try:
-    for name in (globals().get("cells") or "sial_mirror sial_core").split():
-        draw(name)
-except (SystemExit, Exception) as error:
-    print(f"layout failed: {error}")
-    os._exit(1)
+if __name__ == "__main__":
+    try:
+        for name in (globals().get("cells") or "sial_mirror sial_core").split():
+            draw(name)
+    except (SystemExit, Exception) as error:
+        print(f"layout failed: {error}")
+        os._exit(1)

@@ -17,8 +17,8 @@ class FitError(Exception):
 
 # READING NGSPICE OUTPUT
 
-def read_wrdata(path, vectors):
-    """Frequency and one complex column per vector from an ngspice wrdata file of an AC run."""
+def read_table(path, columns, least, what):
+    """The number rows of an ngspice wrdata file, each with the given count of columns, all finite."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -31,14 +31,20 @@ def read_wrdata(path, vectors):
             values = [float(word) for word in line.split()]
         except ValueError as error:
             raise FitError(f"{path}:{number}: not a number row") from error
-        if len(values) != 3 * vectors:
-            raise FitError(f"{path}:{number}: {len(values)} columns, expected {3 * vectors}")
+        if len(values) != columns:
+            raise FitError(f"{path}:{number}: {len(values)} columns, expected {columns}")
         rows.append(values)
-    if len(rows) < 10:
-        raise FitError(f"{path}: {len(rows)} rows, too few for a fit")
+    if len(rows) < least:
+        raise FitError(f"{path}: {len(rows)} rows, too few for {what}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: a value is not finite")
+    return data
+
+
+def read_wrdata(path, vectors):
+    """Frequency and one complex column per vector from an ngspice wrdata file of an AC run."""
+    data = read_table(path, 3 * vectors, 10, "a fit")
     frequency = data[:, 0]
     for vector in range(1, vectors):
         if not np.allclose(data[:, 3 * vector], frequency, rtol=1e-9):
@@ -47,6 +53,18 @@ def read_wrdata(path, vectors):
         raise FitError(f"{path}: frequencies do not rise")
     columns = [data[:, 3 * vector + 1] + 1j * data[:, 3 * vector + 2] for vector in range(vectors)]
     return frequency, columns
+
+
+def read_transient(path, vectors):
+    """Time and one real column per vector from an ngspice wrdata file of a transient."""
+    data = read_table(path, 2 * vectors, 20, "a transient")
+    time = data[:, 0]
+    for vector in range(1, vectors):
+        if not np.array_equal(data[:, 2 * vector], time):
+            raise FitError(f"{path}: the time columns disagree")
+    if np.any(np.diff(time) <= 0):
+        raise FitError(f"{path}: time does not rise")
+    return time, [data[:, 2 * vector + 1] for vector in range(vectors)]
 
 
 def read_figures(text, prefix, names):
@@ -414,3 +432,72 @@ def acquisition_time_constant(time, current, grid=301, iterations=60):
     if math.sqrt(cost / len(time)) > 0.02 * abs(step):
         raise FitError("the current does not settle as a first-order acquisition")
     return tau
+
+
+def window_mean(time, values, start, end):
+    """Time average over start..end by the trapezoid rule, both ends interpolated, for uneven steps."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if not time[0] <= start < end <= time[-1]:
+        raise FitError(f"the window {start:.4g} to {end:.4g} s is not inside the record")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]])
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (end - start))
+
+
+def phase_distance(time, current, start, end, ambient, final_span, floor):
+    """Times of an ambient phase, the output's distance from its final value (the mean over the phase's last
+    final_span) and the acquisition's tolerance, 1 % of the ambient's output (2 ambient) or floor."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    final = window_mean(time, current, end - final_span, end)
+    tolerance = max(0.02 * abs(ambient), floor)
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 20:
+        raise FitError("too few points in the ambient phase")
+    return time[chosen], np.abs(current[chosen] - final), tolerance
+
+
+def acquisition_time(time, current, start, end, ambient, final_span=1e-6, floor=20e-9):
+    """Time from start until the output stays within 1 % of the ambient's output (2 ambient), or floor if
+    that is larger, of its final value, the mean over the phase's last final_span. An output that is
+    still outside at the end gets the whole phase, so a loop that does not acquire cannot pass."""
+    phase_time, distance, tolerance = phase_distance(time, current, start, end, ambient, final_span, floor)
+    outside = np.nonzero(distance > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(phase_time) - 1:
+        return float(end - start)
+    # the tolerance crossing between the last sample outside and the next one
+    fraction = (distance[last] - tolerance) / (distance[last] - distance[last + 1])
+    return float(phase_time[last] + fraction * (phase_time[last + 1] - phase_time[last]) - start)
+
+
+def fit_acquisition(time, current, start, end, ambient, final_span=1e-6, floor=20e-9):
+    """First-order time constant of an ambient phase from start to end, and the largest relative error of
+    that fit. The logarithm of the output's distance from its final value is fitted by a straight line from
+    the largest distance down to the acquisition's tolerance, each sample weighted by the time it stands
+    for. Every decade of the acquisition then counts alike, so the acquisition time comes out close even
+    where the decay starts slewed or rings."""
+    phase_time, distance, tolerance = phase_distance(time, current, start, end, ambient, final_span, floor)
+    if np.max(distance[phase_time >= end - final_span]) > tolerance:
+        raise FitError("the output is not settled at the end of the ambient phase")
+    peak = int(np.argmax(distance))
+    if distance[peak] < math.e * tolerance:
+        raise FitError("the step of the output is too small for a time constant")
+    # the settled end makes sure that the output comes inside its tolerance after the peak
+    inside = peak + int(np.argmax(distance[peak:] <= tolerance))
+    fitted_time = phase_time[peak:inside]
+    fitted = np.log(distance[peak:inside])
+    if len(fitted_time) < 10:
+        raise FitError("too few points in the acquisition for a time constant")
+    elapsed = fitted_time - fitted_time[0]
+    slope, intercept = np.polyfit(elapsed, fitted, 1, w=np.sqrt(np.gradient(fitted_time)))
+    if slope >= 0:
+        raise FitError("the output does not settle")
+    if -1 / slope > (end - start) / 3:
+        raise FitError(f"the phase of {end - start:.3g} s does not hold three time constants of {-1 / slope:.3g} s")
+    error = np.max(np.abs(np.exp(fitted - intercept - slope * elapsed) - 1))
+    return float(-1 / slope), float(error)

@@ -1,5 +1,5 @@
 """Model bench: transistor runs set the Verilog-A model's parameters, then the model with the 10 pF
-photodiode is compared with the transistors on bandwidth."""
+photodiode is compared with the transistors on bandwidth and on the ambient loop's acquisition time."""
 
 import os
 import re
@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import deck_retry  # noqa: E402
 import fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +31,28 @@ POWER_UP = "optran 1 0 0 {step}n 8u 4u"
 # 'timestep too small', so every deck powers up in 5 ns steps, and in 2 ns steps only after such a
 # failure.
 POWER_UP_STEPS_NS = (5, 2)
+
+# AMBIENT LOOP
+# Wake-up into tracking in the dark, then the ambient as a step while tracking, then a hold.
+AMBIENT_A = 10e-6
+PD_FALL_S = 1e-6
+TRACK_S = 3e-6
+STEP_S = 7e-6
+HOLD_S = 17e-6
+END_S = 19e-6
+WINDOW_S = 1e-6
+
+# A droop of a few nA per 100 us cannot be read in this short run beside the settling after the hold
+# edge, so it is taken from the alc_hold bench (droop_signed_na over its 100 us hold with 10 uA held), run
+# with signoff sim on the working tree on top of commit 836db96. These must be taken again whenever
+# sial_alc changes.
+HOLD_DROOP_A_PER_S = {
+    "tt": 5.341e-5,
+    "slow_cold": 4.295e-5,
+    "fast_hot": -6.165e-5,
+    "fast_cold_wcs": 5.029e-5,
+    "typical_hot_wcs": -3.36e-6,
+}
 
 # the two parameters whose names the interface fixes get their unit when printed
 PRINTED = {"trim_step": "trim_step_a", "offset_at_code_zero": "offset_at_code_zero_a"}
@@ -182,6 +206,41 @@ echo "{mark} wake_s = $&wake_time"
 .endc
 """
 
+# The supply, its ramp for the solver retries, the retry mark and the pin edges in 1 ns segments are those
+# of benches/alc_acquire.sp.
+AMBIENT = """\
+* SIAL-Front model bench, ambient loop of the {name}
+{includes}{card}.param b4=0 b3=0 b2=0 b1=0 b0=0
+.param supply_start=1
+vsup vsup 0 pwl(0 {{supply_start*vdd}} 0.5u {{vdd}})
+rsup vsup vdd 0.5
+
+* PINS AND LIGHT
+vpd spd 0 pwl(0 {{vdd}} {pd_edge})
+xdrivepd spd pd vdd 0 pin_driver
+valcen salcen 0 {{vdd}}
+xdrivealcen salcen alc_en vdd 0 pin_driver
+vtrack strack 0 pwl(0 0 {track_edge} {hold_edge})
+xdrivetrack strack alc_track vdd 0 pin_driver
+iph inn inp pwl(0 0 {step:.6g} 0 {step_edge:.6g} {ambient:.6g})
+
+xdut vdd 0 inp inn outp outn pd trim4 trim3 trim2 trim1 trim0 alc_en alc_track {top}
+
+.control
+set num_threads=1
+{osdi}
+* SOLVER SETTING
+save i(vlp) i(vln) i(vsup)
+tran 5n {end:.6g} 0 10n
+let iout = i(vlp) - i(vln)
+let isupply = -i(vsup)
+wrdata ambient.txt iout isupply
+let points = length(time)
+echo "points = $&points"
+.endc
+.end
+"""
+
 
 def deck(folder, name, top, body, extra_includes=()):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], *extra_includes]
@@ -218,6 +277,51 @@ def run_powering_up(folder, name, body, includes):
             if "timestep too small" not in str(error).lower() or step == POWER_UP_STEPS_NS[-1]:
                 raise
             print(f"{name}: power-up in {step} ns steps stopped, trying again in finer steps")
+
+
+def pin_edge(start_s, rising):
+    """A 10 ns pin ramp as pwl points 1 ns apart."""
+    points = []
+    for step in range(11):
+        level = step / 10 if rising else 1 - step / 10
+        points.append(f"{start_s + step * 1e-9:.9g} {{{level:.1f}*vdd}}")
+    return " ".join(points)
+
+
+def run_ambient(folder, name, top, includes, card="", osdi=""):
+    """The ambient transient through the solver retries of the ambient benches; returns time, output,
+    supply current and the setting that ran."""
+    folder.mkdir(exist_ok=True)
+    includes = [ROOT / "benches" / "lib" / item for item in ("pin_driver.sp", "next_stage.sp", "photodiode.sp",
+                                                               "pins_static.sp")] + list(includes)
+    path = folder / "ambient.sp"
+    path.write_text(AMBIENT.format(
+        name=name, includes="".join(f".include {item}\n" for item in includes), card=card, top=top, osdi=osdi,
+        pd_edge=pin_edge(PD_FALL_S, False), track_edge=pin_edge(TRACK_S, True), hold_edge=pin_edge(HOLD_S, False),
+        step=STEP_S, step_edge=STEP_S + 10e-9, ambient=AMBIENT_A, end=END_S))
+    wave = folder / "ambient.txt"
+    wave.unlink(missing_ok=True)
+    try:
+        setting, printed = deck_retry.run(path, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except deck_retry.BenchError as error:
+        raise fit.FitError(f"ambient run of the {name}: {error}") from error
+    time, (output, supply) = fit.read_transient(wave, 2)
+    if dict(printed).get("points") != len(time):
+        raise fit.FitError(f"ambient run of the {name}: {wave.name} does not hold the run's points")
+    return time, output, supply, setting
+
+
+def ambient_figures(time, output, supply):
+    """Acquisition time and time constant of the step, and output and supply in hold."""
+    hold_start = END_S - WINDOW_S
+    tau, error = fit.fit_acquisition(time, output, STEP_S, HOLD_S, AMBIENT_A, WINDOW_S)
+    return {
+        "acquire_s": fit.acquisition_time(time, output, STEP_S, HOLD_S, AMBIENT_A, WINDOW_S),
+        "tau_s": tau,
+        "fit_error": error,
+        "held_output_a": fit.window_mean(time, output, hold_start, END_S),
+        "held_supply_a": fit.window_mean(time, supply, hold_start, END_S),
+    }
 
 
 def source_cases(power_up):
@@ -286,6 +390,11 @@ def main():
                               [ROOT / "cells" / "sial_front.sp", photodiode, *wake_pins]))
     wake = fit.read_figures(output, MARK, ["supply_pd_a", "supply_on_a", "ready_s", "wake_s"])
 
+    # TRANSISTORS, AMBIENT LOOP
+    time, output, supply, transistor_setting = run_ambient(folder / "ambient_transistor", "transistors",
+                                                           "sial_front", [ROOT / "cells" / "sial_front.sp"])
+    ambient = ambient_figures(time, output, supply)
+
     # LOGIC AND PIN DRIVERS
     # They stay outside the model but draw from the same supply in both benches, so their own
     # current is taken off the transistors' supply current.
@@ -316,6 +425,16 @@ def main():
     parameters["ready_level"] = ready_level
     parameters["bias_rise_s"], parameters["signal_settle_s"] = fit.fit_wake(wake["ready_s"], wake["wake_s"],
                                                                             ready_level)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in HOLD_DROOP_A_PER_S:
+        raise fit.FitError(f"no droop from the alc_hold bench for corner '{corner}'")
+    parameters["alc_tau_s"] = ambient["tau_s"]
+    parameters["alc_residual_a"] = ambient["held_output_a"]
+    parameters["alc_droop_a_per_s"] = HOLD_DROOP_A_PER_S[corner]
+    # Both supplies hold the logic and the pin drivers, and the model draws the held current itself.
+    parameters["alc_supply_current_a"] = ambient["held_supply_a"] - transistor["code_zero_supply_a"] - AMBIENT_A
+    if parameters["alc_supply_current_a"] < 0:
+        raise fit.FitError("the ambient loop in hold draws less than the held current")
 
     # MODEL
     osdi = folder / "sial_front.osdi"
@@ -331,6 +450,9 @@ def main():
     body = card + MODEL_TOP + WAKE_CONTROL.format(osdi=f"pre_osdi {osdi}", ready="xdut.ready", mark=MARK)
     output = run(folder, deck(folder, "model_wake", "sial_front_macro", body, [photodiode, *wake_pins]))
     model_wake = fit.read_figures(output, MARK, ["supply_pd_a", "supply_on_a", "ready_s", "wake_s"])
+    time, output, supply, model_setting = run_ambient(folder / "ambient_model", "model", "sial_front_macro", [],
+                                                      card=card + MODEL_TOP, osdi=f"pre_osdi {osdi}")
+    model_ambient = ambient_figures(time, output, supply)
 
     # FIGURES
     print(f"bw_err_pct = {fit.error_pct(model['bw_hz'], transistor['bw_hz']):.3f}")
@@ -347,9 +469,20 @@ def main():
     print(f"ipd_model_ua = {model_wake['supply_pd_a'] * 1e6:.4f}")
     print(f"ipd_transistor_ua = {wake['supply_pd_a'] * 1e6:.4f}")
     print(f"logic_pd_ua = {logic['logic_pd_a'] * 1e6:.4f}")
+    print(f"alc_acquire_err_pct = {fit.error_pct(model_ambient['acquire_s'], ambient['acquire_s']):.3f}")
+    print(f"alc_acquire_model_us = {model_ambient['acquire_s'] * 1e6:.4f}")
+    print(f"alc_acquire_transistor_us = {ambient['acquire_s'] * 1e6:.4f}")
+    print(f"alc_tau_model_us = {model_ambient['tau_s'] * 1e6:.4f}")
+    print(f"alc_residual_model_na = {model_ambient['held_output_a'] * 1e9:.4f}")
+    print(f"alc_residual_transistor_na = {ambient['held_output_a'] * 1e9:.4f}")
+    print(f"alc_supply_model_ua = {model_ambient['held_supply_a'] * 1e6:.4f}")
+    print(f"alc_supply_transistor_ua = {ambient['held_supply_a'] * 1e6:.4f}")
+    print(f"alc_solver_setting_transistor = {transistor_setting}")
+    print(f"alc_solver_setting_model = {model_setting}")
     print(f"fit_error_zin_dm_pct = {100 * zdm_error:.3f}")
     print(f"fit_error_zin_cm_pct = {100 * zcm_error:.3f}")
     print(f"fit_error_gain_pct = {100 * gain_error:.3f}")
+    print(f"fit_error_alc_pct = {100 * ambient['fit_error']:.3f}")
     for name, value in parameters.items():
         print(f"{PRINTED.get(name, name)} = {value:.6g}")
     return 0

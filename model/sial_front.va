@@ -126,16 +126,16 @@ parameter real ready_resistance_ohm = 1e3 from (0:inf);
 parameter real logic_width_v = 0.03 from (0:inf);
 
 // AMBIENT-LIGHT CANCELLATION
-(* units="s", desc="time constant of the ambient loop acquiring the differential input current while tracking" *)
-parameter real alc_tau_s = 2e-6 from (0:inf);
+(* units="s", desc="first-order time constant of the ambient loop acquiring a 10 uA step of differential input current while tracking" *)
+parameter real alc_tau_s = 6.641e-07 from (0:inf);
 (* units="A/s", desc="rate of change of the differential output current in hold, from the hold node's leakage" *)
-parameter real alc_droop_a_per_s = 0;
-(* units="A", desc="differential output current at trim code 0 in hold after tracking in the dark" *)
-parameter real alc_residual_a = 2.5e-08;
+parameter real alc_droop_a_per_s = 5.341e-05;
+(* units="A", desc="differential output current at trim code 0 in hold after tracking 10 uA of ambient" *)
+parameter real alc_residual_a = -8.246e-09;
 (* units="s", desc="time constant of the hold node returning to the standing current while precharged or off" *)
 parameter real alc_precharge_s = 1e-6 from (0:inf);
 (* units="A", desc="supply current of the ambient loop while on, without the held current" *)
-parameter real alc_supply_current_a = 7.5e-6 from [0:inf);
+parameter real alc_supply_current_a = 1.052e-05 from [0:inf);
 
 real supply, half, scale;
 real enable, clamped, released, bias, signal;

@@ -333,3 +333,130 @@ def test_garbled_acquisition_fails(case):
         current = np.full_like(current, 25e-9)
     with pytest.raises(fit.FitError):
         fit.acquisition_time_constant(time, current)
+
+
+# AMBIENT PHASE, AS THE MODEL BENCH READS IT
+def ambient_phase(tau=0.7e-6, ambient=10e-6, residual=-8e-9, start=7e-6, end=17e-6, points=4000, lag=50e-9):
+    """Output after a step of ambient at start: a fast rise with the lag, then a first-order acquisition."""
+    time = np.concatenate([np.linspace(0, start, 200, endpoint=False),
+                           start + (end - start) * np.linspace(0, 1, points) ** 1.5])
+    elapsed = np.maximum(time - start, 0)
+    rise = 1 - np.exp(-elapsed / lag)
+    return time, residual + 2 * ambient * rise * np.exp(-elapsed / tau)
+
+
+def test_read_transient(tmp_path):
+    time = np.linspace(0, 1e-6, 50)
+    rows = np.column_stack([time, np.sin(time * 1e7), time, np.cos(time * 1e7)])
+    path = tmp_path / "ambient.txt"
+    np.savetxt(path, rows)
+    found_time, (first, second) = fit.read_transient(path, 2)
+    assert np.allclose(found_time, time)
+    assert np.allclose(first, np.sin(time * 1e7)) and np.allclose(second, np.cos(time * 1e7))
+
+
+@pytest.mark.parametrize("case", ["absent", "garbled", "columns", "nan", "short", "backwards", "times"])
+def test_bad_transient_fails(tmp_path, case):
+    time = np.linspace(0, 1e-6, 50)
+    rows = np.column_stack([time, time, time, time])
+    if case == "nan":
+        rows[10, 1] = np.nan
+    elif case == "short":
+        rows = rows[:5]
+    elif case == "backwards":
+        rows[[20, 21], 0] = rows[[21, 20], 0]
+        rows[[20, 21], 2] = rows[[21, 20], 2]
+    elif case == "times":
+        rows[30, 2] *= 1.01
+    elif case == "columns":
+        rows = rows[:, :3]
+    path = tmp_path / "ambient.txt"
+    if case != "absent":
+        np.savetxt(path, rows)
+    if case == "garbled":
+        path.write_text(path.read_text().replace("e", "x", 3))
+    with pytest.raises(fit.FitError):
+        fit.read_transient(path, 2)
+
+
+def test_window_mean_on_uneven_steps():
+    time = np.array([0, 0.1, 0.5, 0.6, 2.0, 3.0])
+    ramp = 4 * time + 1
+    assert fit.window_mean(time, ramp, 0.3, 2.5) == pytest.approx(4 * 1.4 + 1)
+    with pytest.raises(fit.FitError):
+        fit.window_mean(time, ramp, 2.5, 3.5)
+    with pytest.raises(fit.FitError):
+        fit.window_mean(time, ramp, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("ambient, tolerance", [(10e-6, 200e-9), (0.5e-6, 20e-9)], ids=["two_percent", "floor"])
+def test_acquisition_time_follows_the_tolerance(ambient, tolerance):
+    tau, lag = 0.7e-6, 50e-9
+    time, output = ambient_phase(tau=tau, ambient=ambient, lag=lag)
+    # the lag's own term has died out long before the tolerance is reached
+    expected = tau * math.log(2 * ambient / tolerance)
+    assert fit.acquisition_time(time, output, 7e-6, 17e-6, ambient) == pytest.approx(expected, rel=0.01)
+
+
+def test_acquisition_time_of_a_loop_that_does_not_settle():
+    time, output = ambient_phase()
+    output = output + 1e-6 * np.sin(2 * math.pi * time / 2e-6)
+    assert fit.acquisition_time(time, output, 7e-6, 17e-6, 10e-6) == pytest.approx(10e-6)
+
+
+def test_time_constant_of_a_first_order_acquisition():
+    time, output = ambient_phase(tau=0.7e-6, lag=30e-9)
+    tau, error = fit.fit_acquisition(time, output, 7e-6, 17e-6, 10e-6)
+    assert tau == pytest.approx(0.7e-6, rel=0.02)
+    assert error < 0.1
+
+
+@pytest.mark.parametrize("start, final", [(20e-6, -8e-9), (-6e-6, 30e-9)], ids=["falling", "rising"])
+def test_time_constant_either_way(start, final):
+    time = 7e-6 + 10e-6 * np.linspace(0, 1, 3000) ** 1.5
+    output = final + (start - final) * np.exp(-(time - 7e-6) / 1.1e-6)
+    tau, error = fit.fit_acquisition(time, output, 7e-6, 17e-6, 10e-6)
+    assert tau == pytest.approx(1.1e-6, rel=0.01)
+    assert error < 0.01
+
+
+def test_slewed_start_gives_the_acquisition_time():
+    # a fall at half the loop's initial slope down to half the step, then the loop's own 0.6 us
+    time, output = ambient_phase(tau=0.6e-6, lag=30e-9)
+    elapsed = time - 7e-6
+    slewed = np.where((elapsed > 0) & (elapsed < 0.6e-6), 20e-6 - 10e-6 * elapsed / 0.6e-6, output)
+    slewed = np.where(elapsed >= 0.6e-6, -8e-9 + 10e-6 * np.exp(-(elapsed - 0.6e-6) / 0.6e-6), slewed)
+    tau, error = fit.fit_acquisition(time, slewed, 7e-6, 17e-6, 10e-6)
+    assert 0.6e-6 < tau < 0.8e-6
+    # a first-order model with this time constant settles close to the slewed one
+    acquired = fit.acquisition_time(time, slewed, 7e-6, 17e-6, 10e-6)
+    assert tau * math.log(20e-6 / 200e-9) == pytest.approx(acquired, rel=0.1)
+    assert error > 0.05
+
+
+def test_acquisition_fit_with_a_settling_baseline():
+    # the dark wake-up still settles, more slowly, when the ambient steps
+    time, output = ambient_phase(tau=0.7e-6)
+    output = output - 100e-9 * np.exp(-(time - 7e-6) / 1.2e-6)
+    tau, _ = fit.fit_acquisition(time, output, 7e-6, 17e-6, 10e-6)
+    assert tau == pytest.approx(0.7e-6, rel=0.05)
+
+
+@pytest.mark.parametrize("case", ["short_phase", "few_points", "small_step", "flat", "ringing"])
+def test_acquisition_fit_fails(case):
+    time, output = ambient_phase(tau=0.7e-6)
+    end = 17e-6
+    ambient = 10e-6
+    if case == "short_phase":
+        time, output = ambient_phase(tau=3e-6)
+        end = 12e-6
+    elif case == "few_points":
+        end = 7.001e-6
+    elif case == "small_step":
+        ambient = 1e-3
+    elif case == "flat":
+        output = np.full_like(time, 25e-9)
+    else:
+        output = output + 1e-6 * np.sin(2 * math.pi * time / 2e-6)
+    with pytest.raises(fit.FitError):
+        fit.fit_acquisition(time, output, 7e-6, end, ambient)

@@ -108,7 +108,7 @@ inputs, leaves the trim alone.
 | sial_aux | cells/sial_aux.sp | three-input auxiliary amplifier, composite-cascode split load, resistive CMFB |
 | sial_bias | cells/sial_bias.sp | Vgs/R reference with start-up, bias lines with precharge, ready latch |
 | sial_dac | cells/sial_dac.sp | steering trim DAC into outp and outn, a ladder of vbp units on vbp, 25 to 400 nA binary weights |
-| sial_alc | cells/sial_alc.sp | ambient-light cancellation: held PMOS source at inn with its mirrored sink at inp, Miller-integrator sense of sp - sn, 5 pF hold capacitor, T sampling switch, precharge |
+| sial_alc | cells/sial_alc.sp | ambient-light cancellation: held PMOS source at inn with its mirrored sink at inp, Miller-integrator sense of sp - sn, 5 pF hold capacitor, T sampling switch, precharge; drawn, simulated from its schematic |
 | sial_ctrl | cells/sial_ctrl.sv, cells/sial_ctrl.sp | control logic; the SPICE netlist is generated from the RTL by scripts/ctrl_netlist.py |
 | sial_front | cells/sial_front.sp | top level, wiring only |
 
@@ -127,16 +127,31 @@ fingers, the second the mirror image of the first, so that every device of the g
 group's centre: M3, M4 and M5 of both sides, the NMOS output mirrors and their resistors, M1, IB1, M2, the sp
 and input sinks and their resistors. Fingers keep the schematic's width, the rows end in dummies, substrate and
 well ties sit every 25 um along each row, a substrate ring closes each block, and the two sides' nets are kept
-apart in every routing channel. The other blocks are simulated from their schematics.
+apart in every routing channel.
+
+sial_alc is drawn by layout/draw_alc.py with the row helpers of draw.py. The memory fingers stand on both
+sides of their replica finger in one row (dummy, two fingers, tie, two fingers, replica, and the same
+mirrored), their Rm units in the same order in the resistor row, and the mirrored sink's eight units around
+its diode the same way. The sense pair is a common centroid over two rows, the loads are symmetric about a
+tie, and the series stacks of vbn units share one row with a tie every eight units. The 5 pF hold capacitor
+sits beside the resistor row, at least one row away from the switches. The other blocks are simulated from
+their schematics.
+
+The whole macro's benches still simulate sial_alc from its schematic, because the ambient benches read the
+memory device's and the sinks' currents by instance name, which the extracted netlist does not keep. The
+schematic carries the extraction's wiring capacitance of hold (158 fF), trip (99 fF) and tail (58 fF) as
+estimates, and LVS compares the layout with a copy of the schematic without them, which `make layout` writes
+to build/lvs.
 
 | Block | Size | DRC | LVS |
 |---|---|---|---|
 | sial_core | 108.0 x 400.5 um | clean | match |
 | sial_mirror | 123.7 x 119.7 um | clean | match |
+| sial_alc | 178.9 x 270.3 um | clean | match |
 
 The drawn blocks have their own configurations (signoff/sial_core.toml with the input-node level inside the
-macro, signoff/sial_mirror.toml with the mirror ratio at 0.6 V), where DRC, LVS and extraction (capacitance
-only) are judged, and every bench of signoff/sial_front.toml simulates their extraction. rules/own_rules.py
+macro, signoff/sial_mirror.toml with the mirror ratio at 0.6 V, signoff/sial_alc.toml with the memory current
+over eight replica currents, benches/alc_cell.sp), where DRC, LVS and extraction (capacitance only) are judged, and every bench of signoff/sial_front.toml simulates their extraction. rules/own_rules.py
 measures LU.b and the wide-line spacing rules of the specification on the GDS (`make rules`).
 
 ![sial_mirror](doc/sial_mirror_layout.png)
@@ -149,14 +164,21 @@ zeros, the common-mode path, the offset against the trim code with a step that f
 current, power-down and wake-up, and the ready and clamp pins. Its defaults are the tt values. The ambient
 loop is a held current state: it settles first-order on the differential input current while trk is high
 (alc_tau_s), keeps its value with a droop slope in hold, and leaves alc_residual_a at the output. The hold is a
-smooth conductance driven by trk, because OpenVAF takes continuous time only. These ALC parameters are still
-the plan's values, not fitted to the transistors.
+smooth conductance driven by trk, because OpenVAF takes continuous time only.
 
 The model bench (model/model_bench.py, a command bench of signoff/sial_front.toml) takes the parameters at each
 corner from transistor runs of the whole macro with a stiff current drive and no photodiode, then simulates
 the model with the 10 pF photodiode and compares its -3 dB bandwidth with a transistor run that has the
 photodiode (`bw_err_pct`). It prints every parameter it took, and the model's Zin, offset, trim step, wake-up
 time and power-down current beside the transistors'. model/fit.py does the fitting and has its own tests.
+
+For the ambient loop the bench runs one short transient of the transistors and of the model through the same
+stimulus (wake-up, tracking in the dark, a 10 uA step of ambient while tracking, a hold). alc_tau_s is a
+first-order fit to the step, alc_residual_a the output in hold, and alc_supply_current_a the supply in hold
+less the loop-off supply and the held current. The droop is too slow to read in that run, so
+alc_droop_a_per_s comes from a table of the alc_hold bench's signed droop at each corner, which must be taken
+again when sial_alc changes. The bench prints both acquisition times and their difference
+(`alc_acquire_err_pct`).
 
 ## Control logic
 
@@ -209,9 +231,10 @@ the project's copies of the specification's rows that hold at every corner, with
 locked file, so the locked corners and mismatch rows do not run twice. The ambient loop's benches (alc_acquire,
 alc_hold, alc_ac, alc_noise, ppg_cycle and the alc_residual command bench) run in both; their rows are in
 signoff/sial_front.alc.toml and, where a row holds at one corner only, in signoff/sial_front.toml. The
-transients among them run through benches/deck_retry.py, which runs a deck again with another solver setting
-after a stop on the time step and prints the setting used.
-`make layout` and `make rules` draw the cores and measure the own rules. Outside CI, `make crossings` runs the
+transients among them give each pin edge in 1 ns segments, because a time step across the pin driver's
+switching stopped ngspice, and run through benches/deck_retry.py, which runs a deck again with another solver
+setting after a stop on the time step and prints the setting used.
+`make layout` and `make rules` draw sial_core, sial_mirror and sial_alc and measure the own rules. Outside CI, `make crossings` runs the
 zin, gain, loops, startup and func benches at the 48 combinations of the operating range (every process,
 passives corner and temperature end at 1.08 V, and ff, sf and fs at 1.32 V) into doc/crossings_table.rst,
 `make bias-window` runs zin, func and startup with the reference resistor scaled in copies of the netlist
@@ -220,7 +243,7 @@ and supply end, and `make trim-process` runs the trim bench with ff/bcs and ss/w
 `make ctrl-reset` the reset test alone, and `make flow` the OpenROAD flow into build/flow. `make records`
 writes the long records into records/results.rst (the trim transfer over all 32 codes and the linearity
 on the model, and the noise spectrum from transistor `.noise`), and `make curves` draws the datasheet's
-curves into doc/curves/.
+curves into doc/curves/ (`make curves-alc` only the ambient loop's acquisition and hold).
 
 The project needs ngspice 45 with the PSP OSDI models of the kit and d_cosim, the IHP SG13G2 kit under
 `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with `read_slang`, Icarus Verilog, OpenVAF, KLayout
