@@ -40,7 +40,8 @@ save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[i
 
 * Every transient steps at most 10 ns. A loop that starts late, from leakage near 0.92 V at
 * slow_cold, snaps from 10 to 90 % of its current in under 60 ns, and a 20 ns step across that
-* edge drove the Newton iteration to NaN, and every shorter retry stayed NaN.
+* edge drove the Newton iteration to NaN, and every shorter retry stayed NaN. The 100 ns ramp and the
+* enable edge step at most 2 ns, because 10 ns steps stopped the same way at slow_cold there.
 
 * 10 US SUPPLY RAMP
 tran 10n 30u 0 10n
@@ -75,7 +76,7 @@ echo "ready_supply_v = $&ready_supply"
 alterparam ramp=100n
 reset
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd)
-tran 10n 15u 0 10n
+tran 2n 15u 0 2n
 let reference = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids])
 meas tran final_fast avg reference from=13u to=15u
 let error = abs(reference - final_fast) / final_fast
@@ -91,7 +92,7 @@ echo "settle_fast_ramp_us = $&settle_fast"
 alterparam pd_high=1
 reset
 save @n.xdut.xbias.xfoot.nsg13_lv_nmos[ids] @n.xdut.xbias.xmbzsw.nsg13_lv_nmos[ids] v(vdd) v(pd)
-tran 10n 15u 0 10n
+tran 2n 15u 0 2n
 let reference = abs(@n.xdut.xbias.xfoot.nsg13_lv_nmos[ids])
 let pd_share = v(pd) / v(vdd)
 * The edge is taken after the 100 ns supply ramp, during which pd lags vdd and pd_share passes 0.5 too.

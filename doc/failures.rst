@@ -427,6 +427,18 @@ inverter had begun to switch, so the stop is in the linear solve, not in the cir
   the wake-up ran it through with the first setting but took 134 s against 52 s for the run with the fourth
   setting, so that case is left to the retries.
 
+Precharge level of the memory gate
+----------------------------------
+
+The acquisition curves (doc/curves, working tree on commit 836db96) show the output at -5.2 uA at tt, -3.2 uA
+at slow_cold and -7.8 uA at fast_hot from the wake-up until the first ambient phase, where it should sit near
+zero. Node voltages of the block alone (benches/alc_cell.sp) put the memory device near twice its standing
+current during the precharge. The hold stage stays on while pre connects hold to the level node, so the
+difference between xstage's current and its vbn sink flows into the level diode, which carries only Is/8.
+Turning the hold stage off while pre is high, or a level branch that is stiff against that difference, is
+the fix we expect; neither is made yet, and the item is listed as alc_precharge_level. The acquisition row
+is met with the error, which the first ambient phase takes out.
+
 Device currents on the extracted ambient block
 ----------------------------------------------
 
@@ -436,6 +448,17 @@ common-mode current and a memory current of exactly 0 at all five corners, becau
 common-mode current would have met its row and hidden the planted half sink. The macro's benches went back
 to the schematic of sial_alc, which now carries the extraction's wiring capacitance as its estimates, and
 alc_acquire fails when the memory current reads below 1 uA.
+
+Start-up bench after the ambient block's wiring loads
+-----------------------------------------------------
+
+When sial_alc's wire-load estimates took the extraction's values (hold 158 fF, trip 99 fF, tail 58 fF), the
+startup bench at slow_cold in the clean-clone CI run of commit d2bfcc0 stopped on 'timestep too small' at inp,
+at 248 ns in the 100 ns supply ramp and at 47 ns in the enable-edge run, with alc_en low. It is the stop
+the bench's comment already describes for 20 ns steps. Run by hand with the same netlist, both ran through
+with 2 ns steps, so those two transients now step at most 2 ns. The start-up row reads 0.145 to 0.199 us at
+tt, slow_cold and fast_hot and 0.184 to 0.208 us at the range corners with that bench (signoff sim of the
+working tree), as before.
 
 Operating point read before an AC run
 -------------------------------------

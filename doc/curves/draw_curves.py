@@ -266,7 +266,10 @@ def main():
             for benches, corners, samples, out in SIMULATIONS[group]:
                 simulate(benches, corners, samples, out)
         how = f"draw_curves.py --only {group}" if arguments.only else "make curves"
-        run = f"{how} (signoff sim {CONFIG}) on commit {simulated}"
+        # the commit's hash and any note of uncommitted files, without its subject, so the stamp fits
+        commit, _, rest = simulated.partition(" ")
+        note = rest[rest.index("plus"):] if rest.startswith("plus") else ""
+        run = f"{how} (signoff sim {CONFIG}) on commit {commit} {note}".rstrip()
         for draw in DRAWINGS[group]:
             draw(run)
     return 0
