@@ -33,7 +33,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the two whole-macro configurations of the sign-off run made by `.ci/run` in a
-clean clone on 2026-12-25 (signoff 1.6c, commit e506b9e). The datasheet's generated tables list every row
+clean clone on 2026-12-25 (signoff 1.6c, commit 35a0634). The datasheet's generated tables list every row
 with its least, typical and greatest figure. signoff/sial_front.toml runs the
 specification's corners tt, slow_cold and fast_hot with the mismatch rows (30 fixed-seed samples at tt), and
 signoff/sial_front_range.toml runs two combinations of the operating range kept as corners of the project's
@@ -51,30 +51,36 @@ noise is an estimate from .noise and kT/C.
 
 | Row | Limit or aim | Worst | Where | Status |
 |---|---|---|---|---|
-| Input impedance at 100 kHz, each input, extracted core | at most 25 ohm | 22.8 ohm | typical_hot_wcs | met |
+| Input impedance at 100 kHz, each input, extracted core | at most 25 ohm | 22.9 ohm | typical_hot_wcs | met |
 | Current-gain bandwidth, 10 pF source, extracted core | at least 3 MHz | 8.54 MHz | typical_hot_wcs | met |
 | Current-gain peaking, extracted core | at most 1 dB | 0 dB | all | met |
 | Enable to output settled within 1 % | at most 2 us | 1.57 us | typical_hot_wcs | met |
+| Offset after trim, 27 C and 1.2 V, 30 samples | at most 60 nA | 30.9 nA | tt | met |
+| Common-mode input current to differential output at 100 kHz, 30 samples | at least 40 dB | 42.1 dB | tt | met |
+| Output for 10 mV of supply ripple at 1 MHz, 30 samples (stretch) | at most 30 nA | 5.46 nA | tt | met |
+| Input-referred noise at 100 kHz (stretch) | at most 5 pA/rtHz | 4.84 pA/rtHz | fast_hot | met |
 | Supply current in power-down | at most 2 uA | 0.648 uA | fast_hot | met |
 | Supply power, active | at most 300 uW | 287.9 uW | tt | met |
 | Phase margin of the aux loop | at least 45 deg | 47.9 deg (tt, slow_cold, fast_hot), 42.6 deg | typical_hot_wcs | met at the specification's corners, missed and listed at typical_hot_wcs |
 | Phase margin of the shunt loop | at least 45 deg | 51.2 deg | typical_hot_wcs | met |
-| Reference start-up after a 10 us supply ramp | at most 5 us | 0.20 us | typical_hot_wcs | met |
-| Whole macro, output over input current | 0.95 to 1.05 | 1.0154 | fast_cold_wcs | met |
+| Reference start-up after a 10 us supply ramp | at most 5 us | 0.21 us | typical_hot_wcs | met |
+| Whole macro, output over input current | 0.95 to 1.05 | 1.0150 | fast_cold_wcs | met |
 | Verilog-A model against the transistors on bandwidth | at most 15 % | 0.07 % | typical_hot_wcs | met |
-| Ambient phase to 1 % (0.1 uA from wake-up, 10 uA from a hold) | at most 10 us | 8.61 us | typical_hot_wcs | met |
+| Ambient phase to 1 % (0.1 uA from wake-up, 10 uA from a hold) | at most 10 us | 8.60 us | typical_hot_wcs | met |
 | Output change over a 100 us hold with 10 uA | at most 10 nA | 6.2 nA | fast_hot | met |
 | Common-mode current of the held source and sink | at most 1 uA | 0.205 uA | fast_cold_wcs | met |
-| Ambient-loop phase margin, broken at the memory gate | at least 60 deg | 71.7 deg | fast_hot | met |
+| Ambient-loop phase margin, broken at the memory gate | at least 60 deg | 70.6 deg | fast_hot | met |
 | Input impedance in hold, 10 uA held and 10 uA of LED | at most 25 ohm | 23.2 ohm | typical_hot_wcs | met |
 | PPG cycle, pulse charge over photocharge | 0.95 to 1.05 (0.995 to 1.005 at tt) | 1.0155 (1.0014 at tt) | fast_cold_wcs | met |
+| Residual in hold after trim, ambient 0.1, 1 and 10 uA, 30 samples | at most 60 nA | 31.7 nA | tt | met |
+| Power-down current with alc_en high | at most 2 uA | 0.649 uA | fast_hot | met |
 | Supply power with alc_en high, 10 uA held | at most 300 uW | 312.6 uW | tt | missed, listed |
-| Sampled noise frozen into a hold, estimate | at most 2.5 nA | 11.0 nA | tt | missed, listed |
+| Sampled noise frozen into a hold, estimate | at most 2.5 nA | 10.8 nA | tt | missed, listed |
 
 The aux-loop margin is met at the specification's corners but misses 45 degrees at typical_hot_wcs, where the
 reference runs at about two thirds of its tt current, and is listed under sial_front_range. With alc_en high
 and 10 uA of ambient held the macro draws 312.6 uW at tt, and the noise frozen into a hold is estimated at
-11.0 nA, both above the ambient loop's aims and listed. Every other row is met at the corners it runs at.
+10.8 nA, both above the ambient loop's aims and listed. Every other row is met at the corners it runs at.
 
 Outside CI, `make crossings` ran all 48 combinations of the operating range on commit ef8554c, before the
 ambient loop, and `make bias-window` measured the window of bias that the core takes (doc/crossings.rst).
@@ -258,12 +264,13 @@ reaches. signoff notes this under each such bench.
 ## CI
 
 `.ci/run` installs make, patch, rsync, pytest, numpy and the klayout Python module where they are missing, runs
-`make test`, draws the cores (`make layout`), measures the own rules (`make rules`), then runs `signoff run` on
-signoff/sial_mirror.toml and signoff/sial_core.toml, and on signoff/sial_front.toml and
+`make test`, draws the blocks (`make layout`), measures the own rules (`make rules`), then runs `signoff run` on
+signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_alc.toml, and on signoff/sial_front.toml and
 signoff/sial_front_range.toml side by side, prints the time of each, and prints `signoff/pending`. In a clean
-clone with an empty HOME on the 8-core development machine (commit e506b9e, 2026-12-25), sial_mirror and
-sial_core ended SIGNOFF PASS and sial_front_range SIGNOFF OPEN after 1017 s, with its one open row listed.
-The run takes longer than the 30-minute aim: the 5 ns power-ups, the ambient-loop transients with their
-solver retries and the residual's 30 samples take most of it. Every simulation runs with ngspice's
+clone with an empty HOME on the 8-core development machine (commit 35a0634, 2026-12-25), sial_mirror,
+sial_core and sial_alc ended SIGNOFF PASS in 23, 40 and 27 s, sial_front SIGNOFF OPEN after 2903 s with its
+two open rows listed and all five planted faults caught, and sial_front_range SIGNOFF OPEN after 862 s with
+its one open row listed; the whole run took about 50 minutes, above the 30-minute aim. The 5 ns power-ups,
+the ambient-loop transients, the residual's 30 samples and the faults (1246 s) take most of it. Every simulation runs with ngspice's
 `rshunt=1e12`, because the extracted blocks otherwise stopped some power-ups on 'timestep too small' (design
 failures notes, "Power-up of the extracted blocks").
