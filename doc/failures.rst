@@ -427,6 +427,33 @@ inverter had begun to switch, so the stop is in the linear solve, not in the cir
   the wake-up ran it through with the first setting but took 134 s against 52 s for the run with the fourth
   setting, so that case is left to the retries.
 
+Ambient-loop power and sampled noise, three attempts each
+---------------------------------------------------------
+
+Each attempt changed a copy of cells/sial_alc.sp in a clone of commit c64e7cd and ran signoff sim of the
+ambient benches there; none of them is in the product. The landed block reads 312.6 uW with 10 uA held and
+10.76 nA of sampled noise at tt (CI run of commit 35a0634).
+
+- Power 1, half the standing current (the fixed source and sink four units in series): 311.4 uW, acquisition
+  at slow_cold 8.79 us from wake-up.
+- Power 2, also half the hold stage's current (six vbn units, its trip reference twice as wide): 310.8 uW,
+  acquisition 8.88 us at slow_cold, but a 77 % overshoot of the acquisition from a hold at fast_hot, and
+  62.0 degrees of loop margin there with 10 uA.
+- Power 3, also half the sense tail (eight vbp units): 309.4 uW, and the acquisition from wake-up at
+  slow_cold takes 10.7 us against 10 us.
+- The held ambient itself costs 10 uA plus its 1:8 replica from the supply, about 13.5 uW at 1.2 V, and the
+  core draws 287.9 uW, so 300 uW with 10 uA held is out of reach unless the core gives back current. The
+  row stays listed with 312.6 uW, the landed block's figure.
+- Noise 1, four times the sense tail (one vbp unit, about 2.5 uA a side): 17.1 nA, because the loop's
+  bandwidth grows with the pair's gm and the noise frozen into a hold grows with it; 320.2 uW.
+- Noise 2, as 1 with 20 pF of hold capacitor to keep the crossing: 16.3 nA.
+- Noise 3, 2 pF of cap_cmim from hold to vdd, which cuts the hold node's noise above 1 MHz (62 % of it in the
+  .noise breakdown): 8.47 nA, with the loop margin at fast_hot down to 61.8 degrees with 10 uA against the
+  60 degree aim. Power 3 above also read 9.35 nA with its narrower loop. Noise 3 is the best figure and the
+  next step, once the margin at the range corners and the drawn block allow it.
+- The power-up of alc_ac at fast_hot stopped on 'timestep too small' in noise 1 and 2 and power 1, so those
+  attempts have no margin figure.
+
 Precharge level of the memory gate
 ----------------------------------
 
