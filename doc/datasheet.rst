@@ -74,7 +74,7 @@ Pins
      - signed two's-complement trim code c from -16 to 15
    * - alc_en
      - digital input
-     - ambient-light cancellation on, active high; low leaves the buffer as without it
+     - ambient-light cancellation on, active high; low turns the loop off, but the sink at inp still leaks when hot
    * - alc_track
      - digital input
      - high during the ambient phase, low to hold the ambient current
@@ -124,15 +124,21 @@ Operating conditions
      -
      - pF
 
-The characteristics below hold at the five sign-off corners. Beyond them, the zin, gain, loops, startup and
-func benches were run on the extracted core at all 48 combinations of process (tt, ss, ff, sf, fs), passives
-(typical, bcs, wcs) and temperature (-20 and 85 C) at 1.08 V, and of ff, sf and fs at 1.32 V (``make
-crossings`` on commit ef8554c, doc/crossings.rst). Where the reference current falls below about 0.9 of tt
-(wcs passives, or ff and fs devices at 85 C), the aux-loop phase margin falls to 38.3 to 44.1 degrees
-against 45, and at ff or fs devices with wcs passives at 85 C the input impedance reaches 26.5 to 45.1 ohm
-against 25. The function, bandwidth, peaking, shunt-margin and start-up rows hold at every combination where
-the benches ran through; six combinations left some benches without a figure on a numerical power-up
-failure.
+Each row of the electrical characteristics holds at the corners in its Corners column (tt alone for the
+mismatch rows), except the aux-loop phase margin, which misses 45 degrees at typical_hot_wcs and is listed as
+open. The lit CMRR falls where the bias is low, and at fast_cold_wcs and typical_hot_wcs it is below 40 dB.
+Without mismatch and with 10 uA of DC photocurrent it reads 38.1 dB at fast_cold_wcs and 36.9 dB at
+typical_hot_wcs (cmrr bench, ``signoff sim`` of signoff/sial_front_range.toml on commit 12fae24, extracted
+core and mirror).
+
+Beyond the five sign-off corners, the zin, gain, loops, startup and func benches were run on the extracted
+core at all 48 combinations of process (tt, ss, ff, sf, fs), passives (typical, bcs, wcs) and temperature (-20
+and 85 C) at 1.08 V, and of ff, sf and fs at 1.32 V (``make crossings`` on commit ef8554c, doc/crossings.rst).
+Where the reference current falls below about 0.9 of tt (wcs passives, or ff and fs devices at 85 C), the
+aux-loop phase margin falls to 38.3 to 44.1 degrees against 45, and at ff or fs devices with wcs passives at
+85 C the input impedance reaches 26.5 to 45.1 ohm against 25. The function, bandwidth, peaking, shunt-margin
+and start-up rows hold at every combination where the benches ran through; six combinations left some benches
+without a figure on a numerical power-up failure.
 
 Electrical characteristics
 --------------------------
@@ -351,9 +357,10 @@ the wake-up time in the table.
 When the clamps release with light on, the differential output current overshoots before the shunt loops
 take the photocurrent. sp and sn start from vdd and fall on their sinks, so the copies M4 and M5 conduct
 while the input nodes are still rising. The peak of I(outp) - I(outn) between the pd edge and settling is
-1.19 times its final value at tt, 1.73 at slow_cold, 1.58 at fast_hot and 1.75 at fast_cold_wcs with 10 uA
-of light (wake bench, wake_peak_ratio, ``signoff sim`` on commit ef8554c). The spike falls inside the wake-up
-time, which is measured to 1 % settling, so a receiver should not sample the outputs before it has passed.
+1.50 times its final value at tt, 2.02 at slow_cold, 1.08 at fast_hot, 1.79 at fast_cold_wcs and 1.21 at
+typical_hot_wcs with 10 uA of light (wake bench, wake_peak_ratio, clean-clone CI run of commit 12fae24). The
+spike falls inside the wake-up time, which is measured to 1 % settling, so a receiver should not sample the
+outputs before it has passed.
 
 .. image:: curves/wake.png
 
@@ -382,10 +389,10 @@ transistors at tt, from ``make records`` (records/run_records.py, results in rec
 
    $ cat tests/cases/trim_good.txt
    offset_na = 312.5
-   supply_ua = 221.5
+   supply_ua = 231.2
    $ python3 trim/sial_trim.py tests/cases/trim_good.txt
    code = -6
-   predicted_na = 16.8
+   predicted_na = 21.3
 
 Ambient-light cancellation
 --------------------------
@@ -405,16 +412,17 @@ up to 10 uA of LED on top.
   ambient phase before ready has no effect.
 - The sampling switch is a T whose middle node sits in hold on a replica of the integrator's input level, so
   the switch next to that node holds millivolts.
-- With alc_en low or pd high the block carries no current and the buffer works as without it. A hold lasts
-  only while pd stays low.
+- With pd high the block carries no current. With alc_en low its loop is off, but the mirrored sink at inp
+  still leaks from inp, little at 27 C and much more when hot, so the dark offset at a fixed trim code moves
+  with temperature. A hold lasts only while pd stays low.
 - The trim DAC acts at the outputs, after the sensed point, so a chip that uses the loop is trimmed in hold.
 
 The loop, broken at the memory gate, crosses at 163 kHz dark and 279 kHz with 10 uA at tt with 91 and 93
 degrees of margin, and at 84 to 353 kHz with at least 70.6 degrees over the five CI corners (alc_ac bench,
 CI run of commit 35a0634). The ambient phase settles to 1 % of the ambient's output, or 20 nA, within the
 times below, and a 100 us hold with 10 uA held moves the output by the droop below. With 10 uA held the macro
-draws 312.6 uW at tt, above the 300 uW aim, and the sampled-noise estimate is 10.8 nA against 2.5 nA; both are
-listed as open.
+draws 312.6 uW at tt, above the specification's 300 uW limit, and the sampled-noise estimate is 10.8 nA against
+the 2.5 nA aim. Both are listed as open.
 
 .. BEGIN GENERATED AMBIENT TABLE
 
@@ -548,8 +556,9 @@ Run: signoff run of signoff/sial_front.toml and signoff/sial_front_range.toml in
 
 .. END GENERATED AMBIENT TABLE
 
-The rows above are the project's own aims for the ambient loop, not limits of the specification. Where a row
-reads above its aim, signoff/pending lists it with the reason.
+The specification's rows name no mode, so the supply power and the power-down current with alc_en high and
+the input impedance, bandwidth and peaking in hold are held to its limits. The other rows are the project's own
+aims for the ambient loop. Where a row reads above its limit or aim, signoff/pending lists it with the reason.
 
 The acquisition and hold curves under Curves below show the output through the ambient phases and through a
 100 us hold at tt, slow_cold and fast_hot.

@@ -38,8 +38,10 @@ with its least, typical and greatest figure. signoff/sial_front.toml runs the
 specification's corners tt, slow_cold and fast_hot with the mismatch rows (30 fixed-seed samples at tt), and
 signoff/sial_front_range.toml runs two combinations of the operating range kept as corners of the project's
 own, fast_cold_wcs (ff devices, wcs passives, 1.32 V, -20 C) and typical_hot_wcs (tt devices, wcs passives,
-1.08 V, 85 C). "Where" is the corner of the worst figure. The rows whose names start with the ambient loop's
-words (ambient phase, hold, PPG cycle, alc_en) are the project's own aims, not limits of the specification.
+1.08 V, 85 C). "Where" is the corner of the worst figure. The specification's rows name no mode, so the supply
+power and the power-down current with alc_en high and the input impedance in hold are held to its limits. The
+other rows of the ambient loop (ambient phase, hold, common-mode current, ambient-loop margin, PPG cycle,
+residual and sampled noise) are the project's own aims.
 
 Every transistor figure comes from the whole macro with sial_core and sial_mirror simulated from their drawn
 layout, extracted with capacitance only, and sial_aux, sial_bias, sial_dac, sial_alc and sial_ctrl (kit standard
@@ -79,8 +81,9 @@ noise is an estimate from .noise and kT/C.
 
 The aux-loop margin is met at the specification's corners but misses 45 degrees at typical_hot_wcs, where the
 reference runs at about two thirds of its tt current, and is listed under sial_front_range. With alc_en high
-and 10 uA of ambient held the macro draws 312.6 uW at tt, and the noise frozen into a hold is estimated at
-10.8 nA, both above the ambient loop's aims and listed. Every other row is met at the corners it runs at.
+and 10 uA of ambient held the macro draws 312.6 uW at tt, above the specification's 300 uW, and the noise
+frozen into a hold is estimated at 10.8 nA, above the project's 2.5 nA aim. Both are listed. Every other row is
+met at the corners it runs at.
 
 Outside CI, `make crossings` ran all 48 combinations of the operating range on commit ef8554c, before the
 ambient loop, and `make bias-window` measured the window of bias that the core takes (doc/crossings.rst).
@@ -96,7 +99,7 @@ the review cases behind them.
 | outp, outn | output | current into the next stage, which holds them at 0.6 V |
 | pd | input | power-down, active high, CMOS levels |
 | trim4..trim0 | input | signed two's-complement trim code c from -16 to 15 |
-| alc_en | input | ambient-light cancellation on, active high; low leaves the buffer as without it |
+| alc_en | input | ambient-light cancellation on, active high; low turns the loop off, but the sink at inp still leaks when hot |
 | alc_track | input | high during the ambient phase (the loop acquires), low to hold |
 
 Currents are positive into inp and inn and positive out of outp and outn into the load. A photocurrent I that
@@ -167,10 +170,13 @@ measures LU.b and the wide-line spacing rules of the specification on the GDS (`
 model/sial_front.va is a Verilog-A model of the macro for OpenVAF, in continuous time only. It has the input
 impedance of each input in differential and common mode, the differential current gain with its poles and
 zeros, the common-mode path, the offset against the trim code with a step that follows the bias, the supply
-current, power-down and wake-up, and the ready and clamp pins. Its defaults are the tt values. The ambient
-loop is a held current state: it settles first-order on the differential input current while trk is high
-(alc_tau_s), keeps its value with a droop slope in hold, and leaves alc_residual_a at the output. The hold is a
-smooth conductance driven by trk, because OpenVAF takes continuous time only.
+current, power-down and wake-up, and the ready and clamp pins. Its defaults come from an earlier fit at tt. The
+model bench sets every fitted parameter from the transistors at each corner and keeps the defaults of the
+clamp, port and ready resistances, the output conductance, the bias fall time, the logic width and the
+precharge time, which are not fitted. The ambient loop is a held current state: it settles first-order on the
+differential input current while trk is high (alc_tau_s), keeps its value with a droop slope in hold, and
+leaves alc_residual_a at the output. The hold is a smooth conductance driven by trk, because OpenVAF takes
+continuous time only.
 
 The model bench (model/model_bench.py, a command bench of signoff/sial_front.toml) takes the parameters at each
 corner from transistor runs of the whole macro with a stiff current drive and no photodiode, then simulates
