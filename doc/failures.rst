@@ -513,3 +513,12 @@ With the ambient-loop pins and logic in place, the startup bench read 5.17 us at
 against the 5 us row, while the reference current settled 0.2 us after the enable edge. During the bench's
 100 ns supply ramp pd lags vdd, and pd_share crossed 0.5 falling within that ramp, which the bench took as the
 enable edge. The edge is now looked for after 1 us (``td=1u``), and the row reads 0.16 us at tt.
+
+Model bench time-out
+--------------------
+
+In the clean-clone CI run of commit 12fae24 on 2026-12-26 the model bench stopped at signoff's 10-minute
+time-out at both corners of sial_front_range, still in its transistor source run, and that configuration
+ended SIGNOFF FAIL. Both configurations run side by side at that point, so every run is slower. At the three
+corners of sial_front the same bench took 8.2 to 8.8 minutes, and alone at fast_cold_wcs (``signoff sim``) it
+took 8.3 minutes. The bench now has 30 minutes, like the ambient-loop command benches.
