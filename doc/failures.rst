@@ -522,3 +522,9 @@ time-out at both corners of sial_front_range, still in its transistor source run
 ended SIGNOFF FAIL. Both configurations run side by side at that point, so every run is slower. At the three
 corners of sial_front the same bench took 8.2 to 8.8 minutes, and alone at fast_cold_wcs (``signoff sim``) it
 took 8.3 minutes. The bench now has 30 minutes, like the ambient-loop command benches.
+
+In the next clean-clone CI run, of commit ec8b0a2, the model bench ran through (about 20 minutes at each
+corner of sial_front_range), but the planted fault dac_msb_short stopped at signoff's 60-minute time-out
+after 26 of its 30 trim samples, and sial_front ended SIGNOFF FAIL. The fault reruns the samples one after
+another, about 1.7 minutes each and up to 8.5 minutes while other faults ran beside it. sial_front.toml now
+sets patience = 2, which doubles every time-out of that configuration.
