@@ -525,6 +525,22 @@ took 8.3 minutes. The bench now has 30 minutes, like the ambient-loop command be
 
 In the next clean-clone CI run, of commit ec8b0a2, the model bench ran through (about 20 minutes at each
 corner of sial_front_range), but the planted fault dac_msb_short stopped at signoff's 60-minute time-out
-after 26 of its 30 trim samples, and sial_front ended SIGNOFF FAIL. The fault reruns the samples one after
-another, about 1.7 minutes each and up to 8.5 minutes while other faults ran beside it. sial_front.toml now
+after 26 of its 30 trim samples, and sial_front ended SIGNOFF FAIL. The fault reruns the samples two at a
+time, 1.7 to 10 minutes each while other faults and other simulations ran beside them. sial_front.toml now
 sets patience = 2, which doubles every time-out of that configuration.
+
+CI over two hours
+-----------------
+
+CI's run of commit 449f650 did not end within its 7200 s: it was stopped while sial_front ran. In the
+clean-clone runs on the 8-core development machine sial_front took 6845 s (commit 12fae24) and 8356 s
+(commit ec8b0a2, with the fault above stopped at its time-out), where it had taken 2903 s on commit 35a0634
+the day before with the same circuit and benches. The two whole-macro configurations started together, so
+sial_front_range's eight runs halved the speed of sial_front's own rows for its first 2300 s; after them
+sial_front's planted faults ran, and once the short ones had ended only the trim fault's two runs were left,
+for about an hour, with six cores idle. Alone, one trim sample took 117 s at tt and 65 s with the fault
+(``signoff sim``, trim bench, no mismatch). Shorter power-ups were tried on the trim bench and not taken:
+with 6 us and 4 us in place of 8 us the offset at code 0 read 3.016 and 3.163 nA against 2.926 nA, and the
+supply current 240.1 and 240.5 against 239.98 uA, so the figures depend on the power-up's length. CI now
+starts the range configuration when sial_front reaches its faults, and runs the three drawn blocks beside
+sial_front.

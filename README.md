@@ -271,12 +271,17 @@ reaches. signoff notes this under each such bench.
 
 `.ci/run` installs make, patch, rsync, pytest, numpy and the klayout Python module where they are missing, runs
 `make test`, draws the blocks (`make layout`), measures the own rules (`make rules`), then runs `signoff run` on
-signoff/sial_mirror.toml, signoff/sial_core.toml and signoff/sial_alc.toml, and on signoff/sial_front.toml and
-signoff/sial_front_range.toml side by side, prints the time of each, and prints `signoff/pending`. In a clean
-clone with an empty HOME on the 8-core development machine (commit 35a0634, 2026-12-25), sial_mirror,
-sial_core and sial_alc ended SIGNOFF PASS in 23, 40 and 27 s, sial_front SIGNOFF OPEN after 2903 s with its
-two open rows listed and all five planted faults caught, and sial_front_range SIGNOFF OPEN after 862 s with
-its one open row listed; the whole run took about 50 minutes, above the 30-minute aim. The 5 ns power-ups,
-the ambient-loop transients, the residual's 30 samples and the faults (1246 s) take most of it. Every simulation runs with ngspice's
+signoff/sial_mirror.toml, signoff/sial_core.toml, signoff/sial_alc.toml and signoff/sial_front.toml together.
+It starts signoff/sial_front_range.toml once sial_front has moved on to its planted faults, which leave most
+cores idle while the trim fault reruns its 30 samples two at a time (or when sial_front has ended, if it never
+does). It then prints each configuration's log and time, and `signoff/pending`. In a clean clone with an empty
+HOME on the 8-core development machine (commit 35a0634, 2026-12-25, with the two whole-macro configurations
+started together), sial_mirror, sial_core and sial_alc ended SIGNOFF PASS in 23, 40 and 27 s, sial_front SIGNOFF
+OPEN after 2903 s with its two open rows listed and all five planted faults caught, and sial_front_range SIGNOFF
+OPEN after 862 s with its one open row listed; the whole run took about 50 minutes, above the 30-minute aim.
+The 5 ns power-ups, the ambient-loop transients, the residual's 30 samples and the faults (1246 s) take most
+of it. On 2026-12-26 sial_front alone took 6845 and 8356 s in the clean-clone runs of commits 12fae24 and
+ec8b0a2 on the same machine, and CI's run of commit 449f650 did not end within its two hours, which is why the
+range configuration now waits (design failures notes, "CI over two hours"). Every simulation runs with ngspice's
 `rshunt=1e12`, because the extracted blocks otherwise stopped some power-ups on 'timestep too small' (design
 failures notes, "Power-up of the extracted blocks").
