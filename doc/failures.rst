@@ -544,3 +544,8 @@ with 6 us and 4 us in place of 8 us the offset at code 0 read 3.016 and 3.163 nA
 supply current 240.1 and 240.5 against 239.98 uA, so the figures depend on the power-up's length. CI now
 starts the range configuration when sial_front reaches its faults, and runs the three drawn blocks beside
 sial_front.
+
+In the clean-clone run of that schedule (commit f9127f7) CI took 6156 s: sial_front's rows 3306 s and its
+faults 2806 s, with sial_front_range done in 1103 s beside the faults. The first two trim samples of the
+fault took 493 and 560 s there, against 65 s alone, while all five faults and the eight range runs shared
+the cores. The range configuration now runs at nice 10.

@@ -274,7 +274,7 @@ reaches. signoff notes this under each such bench.
 signoff/sial_mirror.toml, signoff/sial_core.toml, signoff/sial_alc.toml and signoff/sial_front.toml together.
 It starts signoff/sial_front_range.toml once sial_front has moved on to its planted faults, which leave most
 cores idle while the trim fault reruns its 30 samples two at a time (or when sial_front has ended, if it never
-does). It then prints each configuration's log and time, and `signoff/pending`. In a clean clone with an empty
+does), at nice 10, so that the faults keep their cores. It then prints each configuration's log and time, and `signoff/pending`. In a clean clone with an empty
 HOME on the 8-core development machine (commit 35a0634, 2026-12-25, with the two whole-macro configurations
 started together), sial_mirror, sial_core and sial_alc ended SIGNOFF PASS in 23, 40 and 27 s, sial_front SIGNOFF
 OPEN after 2903 s with its two open rows listed and all five planted faults caught, and sial_front_range SIGNOFF
