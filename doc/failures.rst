@@ -519,7 +519,7 @@ Model bench time-out
 
 In the clean-clone CI run of commit 12fae24 on 2026-12-26 the model bench stopped at signoff's 10-minute
 time-out at both corners of sial_front_range, still in its transistor source run, and that configuration
-ended SIGNOFF FAIL. Both configurations run side by side at that point, so every run is slower. At the three
+ended SIGNOFF FAIL. Both configurations then ran side by side, so every run was slower. At the three
 corners of sial_front the same bench took 8.2 to 8.8 minutes, and alone at fast_cold_wcs (``signoff sim``) it
 took 8.3 minutes. The bench now has 30 minutes, like the ambient-loop command benches.
 
@@ -538,7 +538,7 @@ clean-clone runs on the 8-core development machine sial_front took 6845 s (commi
 the day before with the same circuit and benches. The two whole-macro configurations started together, so
 sial_front_range's eight runs halved the speed of sial_front's own rows for its first 2300 s; after them
 sial_front's planted faults ran, and once the short ones had ended only the trim fault's two runs were left,
-for about an hour, with six cores idle. Alone, one trim sample took 117 s at tt and 65 s with the fault
+for about an hour, with six cores idle. Alone, one trim run took about 2 minutes at tt and 65 s with the fault
 (``signoff sim``, trim bench, no mismatch). Shorter power-ups were tried on the trim bench and not taken:
 with 6 us and 4 us in place of 8 us the offset at code 0 read 3.016 and 3.163 nA against 2.926 nA, and the
 supply current 240.1 and 240.5 against 239.98 uA, so the figures depend on the power-up's length. CI now
@@ -546,6 +546,7 @@ starts the range configuration when sial_front reaches its faults, and runs the 
 sial_front.
 
 In the clean-clone run of that schedule (commit f9127f7) CI took 6156 s: sial_front's rows 3306 s and its
-faults 2806 s, with sial_front_range done in 1103 s beside the faults. The first two trim samples of the
-fault took 493 and 560 s there, against 65 s alone, while all five faults and the eight range runs shared
-the cores. The range configuration now runs at nice 10.
+faults 2806 s, with sial_front_range done in 1103 s beside the faults. The trim fault's samples took 123 to
+195 s each once the range runs had ended, and up to 560 s while all five faults and the eight range runs
+shared the cores. Running the range configuration at nice 10 did not help: in the clean-clone run of commit
+e2d2829 sial_front took 6642 s (its faults 3268 s) and sial_front_range 1399 s, so that change was taken back.

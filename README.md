@@ -274,14 +274,16 @@ reaches. signoff notes this under each such bench.
 signoff/sial_mirror.toml, signoff/sial_core.toml, signoff/sial_alc.toml and signoff/sial_front.toml together.
 It starts signoff/sial_front_range.toml once sial_front has moved on to its planted faults, which leave most
 cores idle while the trim fault reruns its 30 samples two at a time (or when sial_front has ended, if it never
-does), at nice 10, so that the faults keep their cores. It then prints each configuration's log and time, and `signoff/pending`. In a clean clone with an empty
-HOME on the 8-core development machine (commit 35a0634, 2026-12-25, with the two whole-macro configurations
-started together), sial_mirror, sial_core and sial_alc ended SIGNOFF PASS in 23, 40 and 27 s, sial_front SIGNOFF
-OPEN after 2903 s with its two open rows listed and all five planted faults caught, and sial_front_range SIGNOFF
-OPEN after 862 s with its one open row listed; the whole run took about 50 minutes, above the 30-minute aim.
-The 5 ns power-ups, the ambient-loop transients, the residual's 30 samples and the faults (1246 s) take most
-of it. On 2026-12-26 sial_front alone took 6845 and 8356 s in the clean-clone runs of commits 12fae24 and
-ec8b0a2 on the same machine, and CI's run of commit 449f650 did not end within its two hours, which is why the
-range configuration now waits (design failures notes, "CI over two hours"). Every simulation runs with ngspice's
+does). It then prints each configuration's log and time, and `signoff/pending`. In a clean clone with an empty
+HOME on the 8-core development machine (commit f9127f7, 2026-12-26), sial_mirror, sial_core and sial_alc ended
+SIGNOFF PASS in 127, 196 and 163 s, sial_front SIGNOFF OPEN after 6114 s (its rows 3306 s, its faults 2806 s)
+with its two open rows listed and all five planted faults caught, and sial_front_range SIGNOFF OPEN after 1103 s
+with its one open row listed; the whole run took 6156 s, under CI's 7200 s and far above the 30-minute aim.
+The 5 ns power-ups, the mismatch samples of the CMRR, residual and trim benches, and the trim fault's 30 samples
+take most of it. The same schedule with the range configuration at nice 10 took 6642 s for sial_front (commit
+e2d2829), and was taken back. On 2026-12-25 the whole run of commit 35a0634, with the two whole-macro
+configurations started together, took about 50 minutes on the same machine; on 2026-12-26 that schedule took
+6845 and 8356 s for sial_front alone (commits 12fae24 and ec8b0a2), and CI's run of commit 449f650 did not end
+within its 7200 s (design failures notes, "CI over two hours"). Every simulation runs with ngspice's
 `rshunt=1e12`, because the extracted blocks otherwise stopped some power-ups on 'timestep too small' (design
 failures notes, "Power-up of the extracted blocks").
